@@ -1,0 +1,3 @@
+// shd_fill_8 -- row filler, no logic.
+module shd_fill_8 ();
+endmodule

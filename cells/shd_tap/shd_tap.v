@@ -1,0 +1,3 @@
+// shd_tap -- well and substrate tie, no logic.
+module shd_tap ();
+endmodule

@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# array.tcl -- kit DRC on the abutment array: every cell beside every other
+# cell on both sides, rows alternating R0/MX and MY/R180 as a placer flips
+# them, shd_tap every 15 um.  Usage: tclsh array.tcl CELL...
+source [file join [file dirname [info script]] .. lib common.tcl]
+set cells $argv
+if {$cells eq ""} { shd::die "usage: array.tcl CELL..." }
+set b [shd::builddir array]
+file mkdir $b
+set gds [file join $b array.gds]
+shd::run [file join $b assemble.log] [shd::kitpy] [file join $shd::root scripts klayout assemble.py] \
+    array $gds shd_array [shd::builddir cells] {*}$cells
+set dir [file join $b drc]
+file delete -force $dir
+shd::run_any [file join $b drc.log] [shd::kitpy] [file join [shd::kit] libs.tech klayout tech drc run_drc.py] \
+    --path=$gds --topcell=shd_array --run_dir=$dir --no_density --mp=[exec nproc]
+set dbs [glob -nocomplain -directory $dir *.lyrdb]
+if {$dbs eq ""} { shd::die "$dir: run_drc.py wrote no report, see [file join $b drc.log]" }
+set cnt [exec [shd::kitpy] [file join $shd::root scripts klayout lyrdb_count.py] {*}$dbs]
+shd::spit [file join $b drc.txt] "context abutment array of [llength $cells] cells\n$cnt\n"

@@ -1,0 +1,113 @@
+#!/usr/bin/env tclsh
+# cell.tcl -- one step of one cell's pipeline.  Usage: tclsh cell.tcl STEP CELL
+#   draw     redraw the .mag from cells/<c>/<c>.tcl into build/ and compare it
+#            with the committed .mag (the layout source must regenerate exactly)
+#   views    GDS and LEF from the committed .mag
+#   ctx      the cell between two shd_tap cells, flat, pins lifted (GDS)
+#   extract  Magic netlists of the context: LVS (devices) and PEX (all C)
+#   drc      kit run_drc.py --no_density on the context (and on the bare cell
+#            for tap and fill cells); writes build/cells/<c>/drc.txt
+#   lvs      kit KLayout LVS (deep) and netgen, both against the hand-written
+#            schematic; writes build/cells/<c>/lvs.txt
+source [file join [file dirname [info script]] .. lib common.tcl]
+lassign $argv step c
+if {$c eq ""} { shd::die "usage: cell.tcl STEP CELL" }
+set cd [shd::celldir $c]
+set mag [file join $cd $c.mag]
+if {![file exists $mag]} { shd::die "$mag: no such cell" }
+set b [shd::builddir cells $c]
+file mkdir $b
+set kit [shd::kit]
+set M [file join $shd::root scripts]
+
+# Read the kit DRC report(s) into "total N\nrule n ..." via lyrdb_count.py.
+proc drc_count {dir} {
+    set dbs [glob -nocomplain -directory $dir *.lyrdb]
+    if {$dbs eq ""} { shd::die "$dir: run_drc.py wrote no report (see its log)" }
+    return [exec [shd::kitpy] [file join $::M klayout lyrdb_count.py] {*}$dbs]
+}
+proc run_drc {gds top dir log} {
+    file delete -force $dir
+    shd::run_any $log [shd::kitpy] [file join $::kit libs.tech klayout tech drc run_drc.py] \
+        --path=$gds --topcell=$top --run_dir=$dir --no_density
+    drc_count $dir
+}
+
+# A cell without devices (tap, fill) has nothing for LVS to compare: its
+# context also holds a shd_inv_x1, whose bulks reach VDD/VSS only through
+# the taps and whose rails run through the cell.
+proc ctx_extra {c} { expr {[regexp {^shd_(tap|fill)} $c] ? "shd_inv_x1" : ""} }
+
+switch -- $step {
+    draw {
+        set out [file join $b draw]
+        file mkdir $out
+        shd::magic [file join $b draw.log] [file join $M magic draw.tcl] \
+            [list SCRIPT [file join $cd $c.tcl] OUTDIR $out]
+        set new [file join $out $c.mag]
+        if {![file exists $new]} { shd::die "[file join $cd $c.tcl]: drew no $c.mag" }
+        if {[shd::slurp $new] ne [shd::slurp $mag]} {
+            shd::die "$mag: differs from what [file join $cd $c.tcl] draws (diff $mag $new)"
+        }
+        shd::spit [file join $b draw.ok] "same\n"
+    }
+    views {
+        shd::magic [file join $b views.log] [file join $M magic views.tcl] \
+            [list CELL $c MAG $mag OUT $b]
+    }
+    ctx {
+        shd::run [file join $b ctx.log] [shd::kitpy] [file join $M klayout assemble.py] \
+            ctx [file join $b ctx_$c.gds] ctx_$c [shd::builddir cells] $c {*}[ctx_extra $c]
+    }
+    extract {
+        shd::magic [file join $b extract.log] [file join $M magic extract.tcl] \
+            [list GDS [file join $b ctx_$c.gds] TOP ctx_$c OUT [file join $b ext]]
+    }
+    drc {
+        set res "context [join [concat tap $c [ctx_extra $c] tap] { + }]\n[run_drc [file join $b ctx_$c.gds] ctx_$c [file join $b drc] [file join $b drc.log]]\n"
+        if {[regexp {^shd_(tap|fill)} $c]} {
+            append res "context $c alone\n[run_drc [file join $b $c.gds] $c [file join $b drc_alone] [file join $b drc_alone.log]]\n"
+        }
+        shd::spit [file join $b drc.txt] $res
+    }
+    lvs {
+        # schematic of the context: the cell's hand-written netlist, flattened
+        # by both tools into the context's top cell
+        set inc ""; set top {}; set body ""; set i 0
+        foreach x [concat $c [ctx_extra $c]] {
+            set pins [shd::cdlpins $x]
+            append inc ".INCLUDE [file join [shd::celldir $x] $x.cdl]\n"
+            append body "X[incr i] $pins $x\n"
+            set top [lsort -unique [concat $top $pins]]
+        }
+        set cdl [file join $b lvs_ctx.cdl]
+        shd::spit $cdl "$inc.SUBCKT ctx_$c $top\n$body.ENDS\n"
+        # KLayout: exits 0 even on a mismatch; read status and error count
+        set dir [file join $b lvs_klayout]
+        file delete -force $dir
+        set log [file join $b lvs_klayout.log]
+        shd::run_any $log [shd::kitpy] [file join $kit libs.tech klayout tech lvs run_lvs.py] \
+            --layout=[file join $b ctx_$c.gds] --netlist=$cdl --topcell=ctx_$c \
+            --run_dir=$dir --run_mode=deep
+        set txt [shd::slurp $log]
+        set st ?; set er ?
+        regexp {\|\s*Status\s*\|\s*(\S+)} $txt -> st
+        regexp {\|\s*Errors\s*\|\s*(\d+)} $txt -> er
+        set kl [expr {$st eq "PASS" && $er eq "0" ? "PASS" : "FAIL"}]
+        # netgen: exits 0 either way; read its final result
+        set sch [file join $b lvs_ctx_netgen.spice]
+        shd::run [file join $b cdl2spice.log] tclsh [file join $M lvs cdl2spice.tcl] $cdl $sch
+        set out [file join $b lvs_netgen.out]
+        file delete -force $out
+        shd::run_any [file join $b lvs_netgen.log] netgen -batch lvs \
+            "[file join $b ext ctx_$c.lvs.spice] ctx_$c" "$sch ctx_$c" \
+            [file join $kit libs.tech netgen ihp-sg13g2_setup.tcl] $out
+        set ng FAIL
+        if {[file exists $out]} {
+            set t [shd::slurp $out]
+            if {[regexp {Final result: Circuits match uniquely\.} $t] && ![regexp -nocase {property errors} $t]} { set ng PASS }
+        }
+        shd::spit [file join $b lvs.txt] "klayout $kl status=$st errors=$er\nnetgen $ng\n"
+    }
+    default { shd::die "cell.tcl: unknown step '$step'" }
+}

@@ -1,0 +1,38 @@
+#!/usr/bin/env tclsh
+# verdict.tcl -- assert every check of `make test`; print one line per
+# failure and exit 1 if there is any.  Usage: tclsh verdict.tcl CELL...
+source [file join [file dirname [info script]] .. lib common.tcl]
+source [file join [file dirname [info script]] .. lib results.tcl]
+source [file join [file dirname [info script]] .. sim simlib.tcl]
+set fails {}
+proc fail {msg} { lappend ::fails $msg }
+foreach c $argv {
+    set b [shd::builddir cells $c]
+    if {![file exists [file join $b draw.ok]]} { fail "$c: .mag does not regenerate from its drawing script" }
+    set d [res::drc [file join $b drc.txt]]
+    if {$d eq ""} { fail "$c: no DRC result" }
+    foreach r $d {
+        lassign $r ctx tot rules
+        if {$tot ne "0"} { fail "$c: kit DRC ($ctx): $tot error(s) $rules" }
+    }
+    set l [res::lvs [file join $b lvs.txt]]
+    foreach tool {klayout netgen} {
+        if {![dict exists $l $tool]} { fail "$c: no $tool LVS result" } elseif {[dict get $l $tool] ne "PASS"} { fail "$c: $tool LVS [dict get $l $tool]" }
+    }
+    if {[sim::family $c] in {tdpl sabl static}} {
+        foreach corner {typ slow} {
+            set r [res::sim $c $corner case]
+            if {$r eq ""} { fail "$c: no $corner simulation" ; continue }
+            foreach f [dict get $r failures] { fail "$c $corner: $f" }
+        }
+    }
+}
+set a [res::drc [shd::builddir array drc.txt]]
+if {$a eq ""} { fail "abutment array: no DRC result" }
+foreach r $a { lassign $r ctx tot rules; if {$tot ne "0"} { fail "abutment array: $tot error(s) $rules" } }
+if {[llength $fails]} {
+    foreach f $fails { puts "FAIL $f" }
+    puts "[llength $fails] check(s) failed"
+    exit 1
+}
+puts "all checks passed ([llength $argv] cells)"

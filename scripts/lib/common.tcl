@@ -1,0 +1,86 @@
+# common.tcl -- shared helpers for the Shadrail tclsh drivers.
+# Every driver sources this first: kit and tool lookup, one-line errors,
+# progress lines, running a tool with its log kept.
+
+namespace eval shd {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable t0 [clock milliseconds]
+}
+
+# One line on stderr naming the file at fault, non-zero exit.
+proc shd::die {msg} { puts stderr "error: $msg"; exit 1 }
+
+proc shd::elapsed {} {
+    variable t0
+    format %.1fs [expr {([clock milliseconds]-$t0)/1000.0}]
+}
+proc shd::progress {msg} { puts "\[[elapsed]\] $msg"; flush stdout }
+
+# Kit root; a missing kit is a one-line error.
+proc shd::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { die "PDK_ROOT is not set (the IHP kit is expected at \$PDK_ROOT/ihp-sg13g2)" }
+    set k [file join $env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $k libs.tech]]} { die "$k: IHP SG13G2 kit not found" }
+    return $k
+}
+proc shd::magicrc {} { file join [kit] libs.tech magic ihp-sg13g2.magicrc }
+proc shd::kitpy {} {
+    global env
+    if {[info exists env(PYTHON_EXE)] && [file executable $env(PYTHON_EXE)]} { return $env(PYTHON_EXE) }
+    die "PYTHON_EXE is not set to a Python with the klayout module (the kit's run_drc.py/run_lvs.py need it)"
+}
+proc shd::need {tool} {
+    if {[auto_execok $tool] eq ""} { die "$tool: not found on PATH" }
+}
+
+# Run a command, output to log; on failure die naming the log.
+proc shd::run {log args} {
+    if {[catch {exec {*}$args >& $log} err opts]} {
+        set code [lindex [dict get $opts -errorcode] end]
+        die "[lindex $args 0] failed (exit $code), see $log"
+    }
+}
+# Run a command whose exit status is a verdict we read ourselves.
+proc shd::run_any {log args} {
+    catch {exec {*}$args >& $log}
+}
+
+proc shd::magic {log script envs} {
+    global env
+    foreach {k v} $envs { set env($k) $v }
+    run $log magic -dnull -noconsole -rcfile [magicrc] $script
+}
+
+proc shd::slurp {path} {
+    if {[catch {open $path r} fh]} { die "$path: cannot read" }
+    set d [read $fh]; close $fh; return $d
+}
+# Write atomically: a reader never sees a half-written file.
+proc shd::spit {path data} {
+    file mkdir [file dirname $path]
+    set fh [open $path.tmp w]; puts -nonewline $fh $data; close $fh
+    file rename -force $path.tmp $path
+}
+
+# Cell list: every folder under cells/ with a .mag of the same name.
+proc shd::cells {} {
+    variable root
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d [file join $root cells *]]] {
+        set c [file tail $d]
+        if {[file exists [file join $d $c.mag]]} { lappend out $c }
+    }
+    return $out
+}
+proc shd::celldir {c} { variable root; file join $root cells $c }
+proc shd::builddir {args} { variable root; file join $root build {*}$args }
+
+# Pins of a cell, in the order of its hand-written schematic's .SUBCKT line.
+proc shd::cdlpins {c} {
+    set cdl [file join [celldir $c] $c.cdl]
+    foreach line [split [slurp $cdl] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$c\\s+(.*)$" $line -> pins]} { return $pins }
+    }
+    die "$cdl: no .SUBCKT $c line"
+}

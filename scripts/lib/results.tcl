@@ -1,0 +1,33 @@
+# results.tcl -- read the verdict files the pipeline leaves in build/.
+# Shared by the reports and by verdict.tcl (make test).
+namespace eval res {}
+
+# DRC: list of {context total {rule n ...}} from build/cells/<c>/drc.txt
+proc res::drc {file} {
+    if {![file exists $file]} { return {} }
+    set out {}; set ctx ""; set tot ""; set rules {}
+    foreach line [split [shd::slurp $file] \n] {
+        if {[regexp {^context (.*)$} $line -> c]} {
+            if {$ctx ne ""} { lappend out [list $ctx $tot $rules] }
+            set ctx $c; set tot ""; set rules {}
+        } elseif {[regexp {^total (\d+)} $line -> n]} { set tot $n
+        } elseif {[regexp {^(\S+) (\d+)$} $line -> r n]} { lappend rules $r $n }
+    }
+    if {$ctx ne ""} { lappend out [list $ctx $tot $rules] }
+    return $out
+}
+# LVS: dict klayout/netgen -> PASS/FAIL (missing file: empty dict)
+proc res::lvs {file} {
+    set d {}
+    if {![file exists $file]} { return $d }
+    foreach line [split [shd::slurp $file] \n] {
+        if {[regexp {^(klayout|netgen) (\S+)} $line -> tool v]} { dict set d $tool $v }
+    }
+    return $d
+}
+# Simulation: the bench's dict, or empty if it did not run
+proc res::sim {cell corner loads} {
+    set f [shd::builddir sim $cell ${corner}_$loads.res]
+    if {![file exists $f]} { return {} }
+    return [string trim [shd::slurp $f]]
+}

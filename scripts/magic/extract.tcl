@@ -1,0 +1,26 @@
+# extract.tcl -- netlists of a cell in its row context (shd_tap | cell | shd_tap),
+# read back from the flat context GDS so the tapless cell's wells and
+# substrate reach VDD/VSS through the taps as they will in a row.
+#   <top>.lvs.spice : devices only (netgen LVS)
+#   <top>.pex.spice : devices and every parasitic capacitance (cthresh 0), ngspice
+# Run: GDS=<ctx.gds> TOP=<top cell> OUT=<dir> magic -dnull -noconsole -rcfile <kit rc> extract.tcl
+set gds [file normalize $env(GDS)]
+set top $env(TOP)
+set out [file normalize $env(OUT)]
+proc die {msg} { puts stderr "extract.tcl: $msg"; quit -noprompt; exit 1 }
+if {![file readable $gds]} { die "$gds: no such GDS file" }
+file mkdir $out
+cd $out
+gds read $gds
+if {[lsearch [cellname list allcells] $top] < 0} { die "$gds: no cell $top" }
+load $top
+select top cell
+extract path $out
+extract all
+ext2spice lvs
+ext2spice -o $top.lvs.spice
+ext2spice cthresh 0
+ext2spice -f ngspice
+ext2spice -o $top.pex.spice
+puts "extract $top done"
+quit -noprompt

@@ -1,0 +1,193 @@
+# shd_layout.tcl -- drawing procedures for Shadrail cells (Magic, IHP SG13G2).
+#
+# Every cell script in cells/<cell>/<cell>.tcl sources this file and paints its
+# cell with these procedures; the .mag it saves is the committed source of truth.
+# Units are microns on the 0.005 um grid.  The row template:
+#   height 3.78 (CoreSite), width a multiple of 0.48,
+#   Metal1 rails 0.44 wide centred on y=0 (VSS) and y=3.78 (VDD),
+#   nwell from y=NWY to 0.20 above the top edge, 0.20 beyond each side,
+#   NMOS diffusion starts at y>=0.33, PMOS diffusion ends at y<=3.32,
+#   no NMOS Activ closer than 0.11 to a side edge (Act.b 0.21 across abutment),
+#   no PMOS Activ closer than 0.34 to a side edge.
+# Why the PMOS margins: Magic derives pSD from pdiff (grown 0.18) and from the
+# pFET gate (grown 0.30) and cannot draw it as a band; two cells' pSD must
+# then stay 0.31 apart (pSD.b), so each cell keeps its pSD 0.155 inside its
+# edges: 0.155+0.18 at the sides, 0.155+0.30 at the top.
+# Cells are tapless: shd_tap holds the only substrate and well ties.
+
+namespace eval shd {
+    variable H    3.78
+    variable SITE 0.48
+    variable NWY  1.90
+    variable NBOT 0.33 ;# lowest NMOS Activ edge (contact Metal1 0.18 from the rail)
+    variable PTOP 3.32 ;# highest PMOS Activ edge
+    variable PSIDE 0.34 ;# least PMOS Activ distance to a side edge
+    variable W    0
+    variable name ""
+    variable pinidx 0
+    variable deferred {}
+}
+
+# Round to the 0.005 um manufacturing grid (avoid 0.1+0.2 drift).
+proc shd::g {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+
+# Contacts and vias are painted last (shd::finish): painting a metal over a
+# contact in Magic replaces that plane's part of it and breaks the cut.
+proc shd::rect {layer x1 y1 x2 y2} {
+    variable deferred
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    if {$layer in {ndc pdc pc psc nsc via1}} {
+        lappend deferred [list $layer $x1 $y1 $x2 $y2]
+        return
+    }
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+
+# Start a new cell of width ncols*0.48 with rails and nwell.
+proc shd::begin {cellname ncols} {
+    variable W; variable H; variable NWY; variable name; variable pinidx
+    set name $cellname
+    set W [g [expr {$ncols * 0.48}]]
+    set pinidx 0
+    variable deferred {}
+    cellname rename (UNNAMED) $cellname
+    load $cellname
+    # nwell overhangs the cell by 0.20 so PMOS Activ 0.11 from an edge keeps
+    # NW.c (0.31) alone; neighbours' wells overlap and merge.
+    rect nwell -0.20 $NWY [expr {$W+0.20}] [expr {$H+0.20}]
+    rect metal1 0 -0.22 $W 0.22
+    rect metal1 0 [expr {$H-0.22}] $W [expr {$H+0.22}]
+}
+
+# A row of transistors sharing one diffusion strip.
+#   kind  n|p ; y1 y2: diffusion bottom/top
+#   gates: list of gate centre x, or {x L} for a gate longer than 0.13
+#   nodes: list of length ngates+1: net name of each diffusion region, or "-"
+#          for an uncontacted (series) node.
+# Contacts fill the region height (minus 0.07 Cnt.c) and carry Metal1
+# widened 0.05 sideways (M1.c1), so the strip's contacts keep 0.21 from the rails.  Returns nothing; regions are
+# addressed by the caller through shd::sdx.
+proc shd::strip {kind y1 y2 gates nodes} {
+    if {[llength $nodes] != [llength $gates]+1} {
+        error "strip: [llength $gates] gates need [expr {[llength $gates]+1}] nodes"
+    }
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    # gate edges
+    set le {}; set re {}
+    foreach g $gates {
+        lassign $g gx L
+        if {$L eq ""} { set L 0.13 }
+        lappend le [expr {$gx-$L/2.0}]; lappend re [expr {$gx+$L/2.0}]
+        rect poly [expr {$gx-$L/2.0}] [expr {$y1-0.18}] [expr {$gx+$L/2.0}] [expr {$y2+0.18}]
+    }
+    set x0 [expr {[lindex $le 0] - ([lindex $nodes 0] eq "-" ? 0.23 : 0.34)}]
+    set x1 [expr {[lindex $re end] + ([lindex $nodes end] eq "-" ? 0.23 : 0.34)}]
+    rect $diff $x0 $y1 $x1 $y2
+    for {set i 0} {$i < [llength $nodes]} {incr i} {
+        if {[lindex $nodes $i] eq "-"} continue
+        # contact centred in its region; 0.11 (Cnt.f) clear of both gates
+        set a [expr {$i == 0 ? [lindex $le 0] - 0.38 : [lindex $re [expr {$i-1}]]}]
+        set b [expr {$i == [llength $gates] ? [lindex $re end] + 0.38 : [lindex $le $i]}]
+        if {$b - $a < 0.38 - 1e-6} { error "strip: contacted node [lindex $nodes $i] has only [expr {$b-$a}] between gates" }
+        set cx [expr {($a+$b)/2.0}]
+        set c1 [expr {$y1+0.07}]; set c2 [expr {$y2-0.07}]
+        rect $cont [expr {$cx-0.08}] $c1 [expr {$cx+0.08}] $c2
+        # Metal1 reaches further toward the band, to 0.35 tall, for M1.d (area 0.09)
+        # (rail nodes get their area from the strap to the rail)
+        set m1 $c1; set m2 $c2
+        if {[lindex $nodes $i] ni {VDD VSS}} {
+            set ext [expr {max(0.07, 0.35 - ($c2-$c1))}]
+            if {$kind eq "n"} { set m2 [expr {$c2+$ext}] } else { set m1 [expr {$c1-$ext}] }
+        }
+        rect metal1 [expr {$cx-0.13}] $m1 [expr {$cx+0.13}] $m2
+    }
+}
+
+# Centre x of diffusion region i of a strip of 0.13 gates (between gates i-1 and i).
+proc shd::sdx {gates i} {
+    set n [llength $gates]
+    if {$i == 0}  { return [expr {[lindex $gates 0] - 0.065 - 0.19}] }
+    if {$i == $n} { return [expr {[lindex $gates end] + 0.065 + 0.19}] }
+    return [expr {([lindex $gates [expr {$i-1}]] + [lindex $gates $i]) / 2.0}]
+}
+
+# Poly wire (vertical or horizontal), width 0.13 by default.
+proc shd::polyv {x y1 y2 {w 0.13}} { rect poly [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc shd::polyh {y x1 x2 {w 0.13}} { rect poly $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+
+# Poly contact centred at (x,y): 0.30 poly pad, 0.16 cut, Metal1 0.26 along dir.
+proc shd::pc {x y {dir v}} {
+    rect poly [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect pc   [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x-0.08}] [expr {$y-0.13}] [expr {$x+0.08}] [expr {$y+0.13}]
+    } else {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.08}]
+    }
+}
+
+# Metal wires of width w centred on a line.
+proc shd::m1v {x y1 y2 {w 0.16}} { rect metal1 [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc shd::m1h {y x1 x2 {w 0.16}} { rect metal1 $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc shd::m2v {x y1 y2 {w 0.20}} { rect metal2 [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+proc shd::m2h {y x1 x2 {w 0.20}} { rect metal2 $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+
+# Via1 at (x,y) with Metal1 and Metal2 landing pads (0.05 on the long side).
+proc shd::via1 {x y {dir v}} {
+    rect via1 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    # Metal1 0.005 around the cut and 0.05 on the long side (V1.c, V1.c1)
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x-0.105}] [expr {$y-0.15}] [expr {$x+0.105}] [expr {$y+0.15}]
+        rect metal2 [expr {$x-0.10}] [expr {$y-0.15}] [expr {$x+0.10}] [expr {$y+0.15}]
+    } else {
+        rect metal1 [expr {$x-0.15}] [expr {$y-0.105}] [expr {$x+0.15}] [expr {$y+0.105}]
+        rect metal2 [expr {$x-0.15}] [expr {$y-0.10}] [expr {$x+0.15}] [expr {$y+0.10}]
+    }
+}
+
+# Declare a Metal1 pin on the rectangle; ports are numbered in call order.
+#   class: input|output|inout ; use: signal|power|ground|clock
+proc shd::pin {pname x1 y1 x2 y2 class {use signal}} {
+    variable pinidx
+    rect metal1 $x1 $y1 $x2 $y2
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    label $pname c metal1
+    select area label
+    port make [incr pinidx]
+    port class $class
+    port use $use
+    if {$use eq "power" || $use eq "ground"} { port shape abutment }
+    select clear
+}
+
+# Where finish saves: draw.tcl redefines this to honour OUTDIR.
+proc shd::outdir {d} { return $d }
+
+# Close the cell: rail pins, abutment box, LEF properties; save the .mag.
+proc shd::finish {outdir {lefclass "CORE"}} {
+    variable W; variable H; variable name; variable deferred
+    foreach r $deferred {
+        lassign $r layer x1 y1 x2 y2
+        box values [g $x1] [g $y1] [g $x2] [g $y2]
+        paint $layer
+    }
+    set deferred {}
+    pin VDD 0 [expr {$H-0.22}] $W [expr {$H+0.22}] inout power
+    pin VSS 0 -0.22 $W 0.22 inout ground
+    box values 0 0 $W $H
+    property FIXED_BBOX [box values]
+    property LEFclass $lefclass
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    select clear
+    set f [file join [outdir $outdir] $name.mag]
+    save $f
+    # Deterministic file: Magic stamps the save time; pin it to zero so a
+    # regenerated .mag compares equal to the committed one.
+    set fh [open $f r]; set txt [read $fh]; close $fh
+    regsub -line {^timestamp [0-9]+$} $txt {timestamp 0} txt
+    set fh [open $f w]; puts -nonewline $fh $txt; close $fh
+}

@@ -36,9 +36,9 @@ $(B)/%/ctx.ok: $(B)/%/views.ok $(B)/shd_tap/views.ok $(B)/shd_inv_x1/views.ok sc
 $(B)/%/extract.ok: $(B)/%/ctx.ok scripts/magic/extract.tcl
 	@$(TCL) extract $* && touch $@
 $(B)/%/drc.txt: $(B)/%/ctx.ok
-	@echo "drc  $*"; $(TCL) drc $*
+	@$(TCL) drc $*
 $(B)/%/lvs.txt: $(B)/%/extract.ok cells/$$*/$$*.cdl scripts/lvs/cdl2spice.tcl
-	@echo "lvs  $*"; $(TCL) lvs $*
+	@$(TCL) lvs $*
 
 views: $(CELLS:%=$(B)/%/views.ok)
 check-draw: $(CELLS:%=$(B)/%/draw.ok)
@@ -57,17 +57,25 @@ define SIMRULE
 build/sim/$(1)/$(2)_$(3).res: $(B)/$(1)/extract.ok cells/$(1)/$(1).v $(SIMDEPS)
 	@echo "sim  $(1) $(2) $(3)"; tclsh scripts/sim/bench.tcl $(1) $(2) $(3)
 endef
-SIMRES  := $(foreach c,$(SIMC),$(foreach k,$(CORNERS),build/sim/$(c)/$(k)_case.res))
+# case loads for every logic cell; swapped and doubled loads for the
+# dual-rail cells (the TDPL-vs-SABL load-sensitivity comparison)
+SIMRES  := $(foreach c,$(SIMC),$(foreach k,$(CORNERS),build/sim/$(c)/$(k)_case.res)) \
+           $(foreach c,$(DUAL),$(foreach k,$(CORNERS),$(foreach l,swap double,build/sim/$(c)/$(k)_$(l).res)))
 $(foreach c,$(SIMC),$(foreach k,$(CORNERS),$(foreach l,case swap double,$(eval $(call SIMRULE,$(c),$(k),$(l))))))
 sim: $(SIMRES)
 
 # --- reports (committed) ---------------------------------------------------
-reports: check-draw drc lvs sim
+reports: check-draw drc lvs sim reports/design.md
 	@tclsh scripts/report/reports.tcl $(CELLS)
+
+reports/design.md: build/sim/shd_tdpl_inv_x1/typ_case.res scripts/sim/study.tcl cells/shd_tdpl_inv_x1/shd_tdpl_inv_x1.cdl
+	@echo "sim  design study"; tclsh scripts/sim/study.tcl
 
 test:
 	@$(MAKE) -k -j$(NPROC) all; rc=$$?; \
-	 tclsh scripts/flow/verdict.tcl $(CELLS) && exit $$rc
+	 tclsh tests/bad_inputs.tcl || rc=1; \
+	 tclsh scripts/flow/verdict.tcl $(CELLS) || rc=1; \
+	 exit $$rc
 
 draw:
 	@for c in $(CELLS); do echo "draw $$c"; \

@@ -111,3 +111,6 @@ switch -- $step {
     }
     default { shd::die "cell.tcl: unknown step '$step'" }
 }
+set all [shd::cells]
+shd::progress "$step $c (cell [expr {[lsearch $all $c]+1}] of [llength $all]) done"
+

@@ -34,10 +34,16 @@ proc shd::need {tool} {
     if {[auto_execok $tool] eq ""} { die "$tool: not found on PATH" }
 }
 
-# Run a command, output to log; on failure die naming the log.
+# Run a command, output to log; on failure die with the tool's own
+# 'error:' line if it printed one, else naming the log.
 proc shd::run {log args} {
     if {[catch {exec {*}$args >& $log} err opts]} {
         set code [lindex [dict get $opts -errorcode] end]
+        if {[file exists $log]} {
+            foreach line [split [slurp $log] \n] {
+                if {[regexp {^error: (.*)$} $line -> msg]} { die "$msg (log: $log)" }
+            }
+        }
         die "[lindex $args 0] failed (exit $code), see $log"
     }
 }

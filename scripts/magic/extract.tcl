@@ -7,7 +7,7 @@
 set gds [file normalize $env(GDS)]
 set top $env(TOP)
 set out [file normalize $env(OUT)]
-proc die {msg} { puts stderr "extract.tcl: $msg"; quit -noprompt; exit 1 }
+proc die {msg} { puts stderr "error: $msg"; exit 1 }
 if {![file readable $gds]} { die "$gds: no such GDS file" }
 file mkdir $out
 cd $out

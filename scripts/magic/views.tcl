@@ -5,8 +5,17 @@
 set cell $env(CELL)
 set mag  [file normalize $env(MAG)]
 set out  [file normalize $env(OUT)]
-proc die {msg} { puts stderr "views.tcl: $msg"; quit -noprompt; exit 1 }
+proc die {msg} { puts stderr "error: $msg"; exit 1 }
 if {![file readable $mag]} { die "$mag: no such .mag file" }
+# Magic loads what it can of a damaged file and carries on; refuse it first.
+set fh [open $mag r]; set lines [split [read $fh] \n]; close $fh
+if {[lindex $lines 0] ne "magic"} { die "$mag: line 1: not a Magic layout" }
+set n 0
+foreach line $lines {
+    incr n
+    if {$line eq "" || [regexp {^(magic|<< [a-z0-9_]+ >>|tech \S+|magscale \d+ \d+|timestamp \d+|rect -?\d+ -?\d+ -?\d+ -?\d+|rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+|port \d+ \S+( \S+)*|string \S+ .*)$} $line]} continue
+    die "$mag: line $n: malformed ($line)"
+}
 file mkdir $out
 cd $out
 if {[catch {load [file rootname $mag]} err]} { die "$mag: $err" }

@@ -1,0 +1,100 @@
+# Developers' notes
+
+How the library is built and how to add a cell. The README says what the
+project is and how to run it; this file is for whoever draws the next cell.
+
+## Rules that are not negotiable
+- Every layout is drawn by our own Tcl (Magic) from the procedures in
+  `scripts/magic/shd_layout.tcl`. No kit cell is copied, renamed or traced.
+- Only the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` is used.
+- Never waive a DRC rule, loosen LVS or a tolerance, or skip a check. A check
+  that cannot fail is a defect.
+- Commit sources, small LEF/Liberty and short reports; never GDS, extraction
+  output or waveforms (`build/` is ignored).
+- Ask a package registry only for packages the project imports, never for
+  another project's source or test data; what was refused is not asked for
+  again by another name, route or site.
+- Never compile with `-march=native`.
+
+## A cell is a folder
+`cells/<cell>/` holds
+- `<cell>.tcl` - the drawing script (sources nothing itself; `draw.tcl`
+  loads `shd_layout.tcl` first);
+- `<cell>.mag` - what the script draws, committed; `make test` redraws it
+  and fails if it differs (`make draw` refreshes every .mag);
+- `<cell>.cdl` - the hand-written schematic (KLayout M-lines, kit device
+  names `sg13_lv_nmos` / `sg13_lv_pmos`, `w= l= ng=1 m=1`). Its `.SUBCKT` pin
+  order is the cell's pin order everywhere (LVS, benches, Liberty, CDL for
+  the block). Never derive it from layout;
+- `<cell>.v` - the Verilog model with the phase semantics in its header.
+
+Nothing else is needed: the Makefile finds every `cells/*/*.mag`.
+
+## Row template (scripts/magic/shd_layout.tcl)
+- Height 3.78 (kit `CoreSite`), width a multiple of 0.48.
+- Metal1 rails 0.44 wide centred on y=0 (VSS) and y=3.78 (VDD), drawn by
+  `shd::begin`, pins added by `shd::finish`.
+- nwell from y=1.90 to 3.98, 0.20 beyond each side edge.
+- NMOS Activ at y >= 0.33, at least 0.11 from a side edge.
+- PMOS Activ at y <= 3.32, at least 0.34 from a side edge. (Magic derives pSD
+  from pdiff and pFET gates; two cells' pSD must stay 0.31 apart, so each
+  keeps its pSD inside its own edges.)
+- Tapless: `shd_tap` is the only tie. Cells are checked between two taps.
+- Gate columns at 0.51 pitch (`0.13` gate + `0.38` contacted gap) make every
+  poly-contact position legal next to any neighbour; use it unless area
+  forces otherwise.
+- `shd::strip n|p y1 y2 gates nodes` draws a diffusion strip with its gates
+  and contacts: `nodes` has one entry per region, a net name (contacted) or
+  `-` (uncontacted series node). Contacts and vias are painted last
+  (`shd::finish`), because painting metal over a contact in Magic breaks it.
+- Pins: `shd::pin NAME x1 y1 x2 y2 input|output` on Metal1; give each pin at
+  least a 0.29 x 0.21 landing for a Via1 and 0.18 clearance around it.
+
+## Dual-rail cells: the frame of shd_tdpl_inv_x1
+Read `cells/shd_tdpl_inv_x1/shd_tdpl_inv_x1.tcl` first; new dual-rail cells
+follow it:
+- NMOS strip at y 0.33..0.73, PMOS strip at y 2.90..3.32.
+- Y and Y_N rise from their NMOS drains to their PMOS drains on Metal2
+  straps; every other net is Metal1 or poly, on horizontal band tracks:
+  `tIN 0.95` (data inputs, EVAL), `tDIS 1.44`, `tA 1.83`, `tB 2.22`,
+  `tPRE 2.61` (0.21-wide wires, 0.18 apart).
+- A column with an NMOS gate and a PMOS gate on different nets gets two
+  poly contacts at least 0.48 apart vertically (NMOS one low, PMOS one high).
+- A poly contact cannot sit beside a contacted region at the height of that
+  contact's Metal1 (0.045 clearance); put input gates next to uncontacted
+  (series) regions, as A/A_N are.
+
+### Balance is a layout property
+The schematic of the TDPL inverter is balanced to 0.005 fJ; its first layout
+was 0.86 fJ off because Y ran beside PRE_N and Y_N beside DIS (0.8 fF vs
+0.14 fF each). Whichever rail is high when a control line switches is kicked
+by its coupling, and that costs data-dependent energy. So:
+- each rail must couple equally to every control line (PRE_N, EVAL, DIS,
+  CLK) and to VDD/VSS: check `build/cells/<c>/ext/ctx_<c>.pex.spice`
+  (grep the `C` lines for `Y` and `Y_N`);
+- mirror the layout about the cell centre where the function allows;
+- where two rails must cross, make the crossing on Metal2 and stretch the
+  shorter rail so both run equal lengths beside each control track (the
+  inverter's Y does this).
+Report dE, mean energy, NED and NSD as they come out; do not tune the bench.
+
+## Per-cell loop
+```
+make draw                             # redraw .mag from the .tcl (all cells)
+make build/cells/<c>/drc.txt          # kit DRC in context
+make build/cells/<c>/lvs.txt          # KLayout + netgen LVS
+make build/sim/<c>/typ_case.res       # extracted ngspice vs Verilog
+tclsh scripts/flow/verdict.tcl <c>    # what make test asserts for it
+```
+`build/cells/<c>/` keeps every log; the kit's DRC report is
+`drc/*.lyrdb` (open it in KLayout over `ctx_<c>.gds`).
+
+## Phases
+TDPL (controls PRE_N, EVAL, DIS, period 9 ns in the benches):
+pre-charge PRE_N=0 (0.1-2.9 ns), evaluate EVAL=1 (3.1-8.9), discharge DIS=1
+(6.1-8.9, EVAL held). EVAL stays high through discharge so that, with both
+input rails high (their drivers are discharged), every pull-down node is
+discharged each cycle. SABL (CLK): pre-charge CLK=0, evaluate CLK=1.
+Domino: a dual-rail output pre-charges high; between stages a static
+`shd_inv_x1` per rail; next.A = inv(prev.Y_N) passes the value,
+next.A = inv(prev.Y) passes its complement.

@@ -1,0 +1,137 @@
+# Shadrail
+
+A secure-logic standard-cell library for the IHP SG13G2 130 nm open kit:
+three-phase dual-rail pre-charge logic (TDPL) cells, SABL cells beside them
+for comparison, the static inverters that sit between domino stages, a TDPL
+flip-flop and its three-phase generator, tap and fill cells. Every cell is
+drawn by our own Magic Tcl, checked with the kit's own DRC and LVS decks,
+simulated after extraction against its Verilog model, and characterised into
+LEF and Liberty that a plain OpenROAD flow places and routes.
+
+## Two commands
+
+```
+make setup && make     # install what is missing, build every view, check and report
+make test              # rebuild, then assert every check (what CI runs: .ci/run)
+```
+
+`make` leaves everything generated in `build/` (ignored) and rewrites the
+committed reports in `reports/`. `make test` fails, with one line per failed
+check, if any cell is not DRC-clean, not LVS-clean in both tools, or
+disagrees with its Verilog model after extraction; if a committed `.mag`
+no longer regenerates from its drawing script; and so on (see *Checks*).
+Other targets: `make draw` (redraw every `.mag` from its `.tcl`), `make clean`.
+Parallel jobs default to `nproc`.
+
+### What the machine needs
+The flow runs on the EDA tools of the machine image, on `PATH`: Magic, netgen,
+KLayout, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA, and `tclsh`; the
+IHP kit at `$PDK_ROOT/ihp-sg13g2`; `$PYTHON_EXE` a Python with the `klayout`
+module (the kit's `run_drc.py`/`run_lvs.py` run with it). `make setup`
+(`scripts/setup.sh`) checks all of these, with a one-line error for whatever
+is missing, and installs the Debian packages listed in
+`scripts/debian-packages.txt`. Nothing is fetched from PyPI.
+
+Run with: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45,
+Icarus Verilog 13.0, Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, Tcl 8.6.16,
+IHP SG13G2 open kit as installed at `/opt/pdk` (0.3.0).
+
+## The tree
+
+| folder | holds |
+|---|---|
+| `cells/<cell>/` | `<cell>.tcl` drawing script, `<cell>.mag` layout (drawn by the script, committed), `<cell>.cdl` hand-written schematic, `<cell>.v` Verilog model |
+| `scripts/magic/` | `shd_layout.tcl` (the drawing procedures and row template), `draw.tcl`, `views.tcl` (GDS, LEF), `extract.tcl` (LVS and parasitic netlists) |
+| `scripts/klayout/` | `assemble.py` (cell-in-row contexts, abutment array), report readers |
+| `scripts/lvs/`, `scripts/drc/` | schematic conversion for netgen, the abutment-array DRC |
+| `scripts/sim/` | `bench.tcl`/`simlib.tcl`: ngspice benches on extracted netlists and the Icarus comparison |
+| `scripts/flow/` | `cell.tcl` (one step of one cell), `verdict.tcl` (what `make test` asserts) |
+| `scripts/report/` | the Markdown reports |
+| `reports/` | committed reports: `drc.md`, `lvs.md`, `energy.md`, ... |
+| `tests/cases/` | test inputs we wrote; `tests/fixtures/` for anything taken from elsewhere |
+
+`DEVELOPERS.md` explains the row template and how to add a cell.
+
+## Cells
+
+| cell | what |
+|---|---|
+| `shd_tap` | n-tap to VDD and p-tap to VSS; the only tie in a row (all other cells are tapless) |
+| `shd_fill_1/2/4/8` | fillers, 1 to 8 sites |
+| `shd_inv_x1` | static CMOS inverter between domino stages |
+| `shd_tdpl_inv_x1` | TDPL inverter/buffer |
+| `shd_sabl_inv_x1` | SABL inverter |
+
+### Row template
+Cells sit on the kit's `CoreSite` (0.48 x 3.78 um): height 3.78, width a
+multiple of 0.48, Metal1 rails 0.44 wide centred on the top (VDD) and bottom
+(VSS) edges, pins on Metal1. The dual-rail cells fit in 3.78 um: their two
+outputs rise from the NMOS to the PMOS drains on short Metal2 straps, which
+frees five horizontal Metal1 tracks in the middle of the cell for the inputs,
+the three phase lines and the cross-coupling. The kit has no tap cell and
+its cells carry their own ties; ours do not, so `shd_tap` must be placed
+within the latch-up distance (LU.a/LU.b: 20 um from any Activ to a tie).
+
+### Phases and dual-rail encoding
+A TDPL gate has three controls. Pre-charge (`PRE_N`=0): both outputs high.
+Evaluate (`EVAL`=1): the inputs start low; when one rail of each input rises,
+the output rail of the false value falls and the cross-coupled pair holds the
+other high. Discharge (`DIS`=1, `EVAL` still 1): both outputs fall, so every
+cycle charges and discharges both rails whatever the data. In the benches a
+cycle is 9 ns: pre-charge 0.1-2.9 ns, evaluate 3.1-8.9 ns, discharge
+6.1-8.9 ns. An SABL gate has one clock: `CLK`=0 pre-charges, `CLK`=1
+evaluates.
+
+Outputs pre-charge high, inputs must start low (domino), so a static
+`shd_inv_x1` sits on each rail between stages. `next.A = inv(prev.Y_N)` (and
+`next.A_N = inv(prev.Y)`) passes the value; swapping the two passes its
+complement for free.
+
+Design decisions, measured on the TDPL inverter's schematic in the same bench
+(typical corner, case loads; `reports/design.md` regenerates these numbers):
+- The discharge fights the cross-coupled PMOS, whose gate is the other
+  (falling) rail. Without help the discharge devices must overpower the
+  pair, with a crowbar current for the whole discharge phase: 260 fJ per
+  cycle instead of 21 fJ. Such a constant waste lowers NED without making
+  the cell any safer. Two PMOS headers gated by `DIS` cut the pair off VDD
+  during discharge; both rails reach 0 V without a fight.
+- `EVAL` is held through the discharge phase. Both input rails are then high
+  (their drivers are discharged), so every pull-down node is discharged every
+  cycle and SABL's always-on device between the two pull-down tops is not
+  needed: with it the spread dE is 0.59 fJ (it lets the non-evaluating side
+  sag and be restored, a load-dependent cost), without it 0.016 fJ. With
+  `EVAL` ending at the start of discharge instead, the internal nodes keep
+  data-dependent charge: dE 0.35 fJ.
+- Balance is a layout property: the first layout ran Y beside `PRE_N` and
+  Y_N beside `DIS` (0.8 fF against 0.14 fF) and lost 0.86 fJ of balance;
+  twisting the two cross-couple tracks and stretching Y to equal lengths
+  brought the spread to 0.075 fJ. Every dual-rail cell is checked for equal
+  coupling of its rails to each control line.
+
+## Checks (`make test`)
+1. Every cell is rebuilt from source; each `.mag` must equal what its
+   drawing script draws.
+2. Kit DRC (`run_drc.py --no_density`, main and extra rules) is zero on each
+   cell between two `shd_tap` cells, on the tap and fill cells alone, and on
+   an abutment array (every cell beside every other, rows flipped in X and Y
+   as a placer does, taps every 15 um).
+3. LVS of each cell in its row context against its hand-written schematic,
+   with the kit's KLayout deck (deep mode) and with Magic extraction + netgen
+   with the kit's setup. Both tools exit 0 on a mismatch; we read the
+   status/error count and the final result. Cells without devices (tap,
+   fill) are compared in a context that also holds a `shd_inv_x1`.
+4. Parasitic netlists (Magic `ext2spice cthresh 0`, capacitance only) of each
+   logic cell simulated at typical (mos_tt, 1.20 V, 25 C) and slow (mos_ss,
+   1.08 V, 125 C) over every input transition, with the case-study loads on
+   the outputs and real drivers on the inputs; the sampled outputs must equal
+   what the cell's Verilog model gives in Icarus for the same vectors.
+5. TDPL: after discharge both rails are below 10% of VDD, every cycle, both
+   corners.
+6. Energy per cycle, NED, NSD and dE, TDPL beside SABL, in `reports/energy.md`
+   (comparisons, not pass marks).
+
+Reports: `reports/drc.md`, `reports/lvs.md`, `reports/energy.md`.
+
+## Known limits
+- Parasitic extraction is capacitance only (no resistance): the cells are
+  small and Metal1/poly runs are short; Magic's `extresist` is not used.

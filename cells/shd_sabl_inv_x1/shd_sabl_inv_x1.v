@@ -8,10 +8,13 @@
 //   both branches conducting before either rail fell, or CLK unknown: X.
 `timescale 1ns/1ps
 module shd_sabl_inv_x1 (input A, A_N, CLK, output reg Y, Y_N);
-  wire y_pd  = A;
-  wire yn_pd = A_N;
+  // pull-down conditions, evaluated inside the always block (a continuous
+  // assignment could lag the input change that triggers it)
+  reg y_pd, yn_pd;
   initial begin Y = 1'bx; Y_N = 1'bx; end
   always @(A or A_N or CLK) begin
+    y_pd  = A;
+    yn_pd = A_N;
     if (CLK === 1'b0) begin Y = 1'b1; Y_N = 1'b1; end
     else if (CLK === 1'b1) begin
       if (y_pd === 1'b1 && yn_pd === 1'b1 && Y === 1'b1 && Y_N === 1'b1)

@@ -1,0 +1,31 @@
+// shd_sabl_and2_x1 -- SABL AND2: Y = A & B, Y_N = !(A & B) while CLK = 1.
+//
+// Phase semantics:
+//   CLK = 0  pre-charge : Y = Y_N = 1
+//   CLK = 1  evaluate   : inputs start low; when a pull-down branch conducts
+//                         (Y side: B_N, or A_N with B; Y_N side: A with B)
+//                         that rail falls and the sense amplifier holds the
+//                         other high
+//   both branches conducting before either rail fell, or CLK unknown: X.
+`timescale 1ns/1ps
+module shd_sabl_and2_x1 (input A, A_N, B, B_N, CLK, output reg Y, Y_N);
+  // pull-down conditions, evaluated inside the always block (a continuous
+  // assignment could lag the input change that triggers it)
+  reg y_pd, yn_pd;
+  initial begin Y = 1'bx; Y_N = 1'bx; end
+  always @(A or A_N or B or B_N or CLK) begin
+    y_pd  = B_N | (A_N & B);
+    yn_pd = A & B;
+    if (CLK === 1'b0) begin Y = 1'b1; Y_N = 1'b1; end
+    else if (CLK === 1'b1) begin
+      if (y_pd === 1'b1 && yn_pd === 1'b1 && Y === 1'b1 && Y_N === 1'b1)
+        begin Y = 1'bx; Y_N = 1'bx; end
+      else begin
+        if (y_pd === 1'b1 && Y_N === 1'b1) Y = 1'b0;
+        if (yn_pd === 1'b1 && Y === 1'b1) Y_N = 1'b0;
+        if (y_pd === 1'bx || yn_pd === 1'bx) begin Y = 1'bx; Y_N = 1'bx; end
+      end
+    end
+    else begin Y = 1'bx; Y_N = 1'bx; end
+  end
+endmodule

@@ -11,10 +11,13 @@
 //   rail has fallen, gives X on both outputs.
 `timescale 1ns/1ps
 module shd_tdpl_inv_x1 (input A, A_N, PRE_N, EVAL, DIS, output reg Y, Y_N);
-  wire y_pd  = A;     // Y-side pull-down network conducts
-  wire yn_pd = A_N;   // Y_N-side pull-down network conducts
+  // pull-down conditions, evaluated inside the always block (a continuous
+  // assignment could lag the input change that triggers it)
+  reg y_pd, yn_pd;
   initial begin Y = 1'bx; Y_N = 1'bx; end
   always @(A or A_N or PRE_N or EVAL or DIS) begin
+    y_pd  = A;     // Y-side pull-down network conducts
+    yn_pd = A_N;   // Y_N-side pull-down network conducts
     case ({PRE_N, EVAL, DIS})
       3'b000: begin Y = 1'b1; Y_N = 1'b1; end
       3'b100: ;

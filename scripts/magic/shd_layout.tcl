@@ -191,3 +191,85 @@ proc shd::finish {outdir {lefclass "CORE"}} {
     regsub -line {^timestamp [0-9]+$} $txt {timestamp 0} txt
     set fh [open $f w]; puts -nonewline $fh $txt; close $fh
 }
+
+# Like shd::strip, but the contacts of the nets listed in `low` carry a
+# wide, short Metal1 pad (0.32 x region height + 0.03, area >= 0.09) that
+# stays within 0.03 of the contact on the band side.  A gate beside such a
+# region can take its poly contact at 0.95 (NMOS) -- 0.18 above the pad --
+# and the pad holds a horizontal Via1 (shd::via1 x y h) for a Metal2 jumper.
+proc shd::strip_low {kind y1 y2 gates nodes low} {
+    if {[llength $nodes] != [llength $gates]+1} {
+        error "strip_low: [llength $gates] gates need [expr {[llength $gates]+1}] nodes"
+    }
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set le {}; set re {}
+    foreach g $gates {
+        lassign $g gx L
+        if {$L eq ""} { set L 0.13 }
+        lappend le [expr {$gx-$L/2.0}]; lappend re [expr {$gx+$L/2.0}]
+        rect poly [expr {$gx-$L/2.0}] [expr {$y1-0.18}] [expr {$gx+$L/2.0}] [expr {$y2+0.18}]
+    }
+    set x0 [expr {[lindex $le 0] - ([lindex $nodes 0] eq "-" ? 0.23 : 0.34)}]
+    set x1 [expr {[lindex $re end] + ([lindex $nodes end] eq "-" ? 0.23 : 0.34)}]
+    rect $diff $x0 $y1 $x1 $y2
+    for {set i 0} {$i < [llength $nodes]} {incr i} {
+        set nd [lindex $nodes $i]
+        if {$nd eq "-"} continue
+        set a [expr {$i == 0 ? [lindex $le 0] - 0.38 : [lindex $re [expr {$i-1}]]}]
+        set b [expr {$i == [llength $gates] ? [lindex $re end] + 0.38 : [lindex $le $i]}]
+        if {$b - $a < 0.38 - 1e-6} { error "strip_low: contacted node $nd has only [expr {$b-$a}] between gates" }
+        set cx [expr {($a+$b)/2.0}]
+        set c1 [expr {$y1+0.07}]; set c2 [expr {$y2-0.07}]
+        rect $cont [expr {$cx-0.08}] $c1 [expr {$cx+0.08}] $c2
+        if {$nd in $low} {
+            if {$kind eq "n"} { set m1 $c1; set m2 [expr {$c2+0.03}] } else { set m1 [expr {$c1-0.03}]; set m2 $c2 }
+            rect metal1 [expr {$cx-0.16}] $m1 [expr {$cx+0.16}] $m2
+            continue
+        }
+        set m1 $c1; set m2 $c2
+        if {$nd ni {VDD VSS}} {
+            set ext [expr {max(0.07, 0.35 - ($c2-$c1))}]
+            if {$kind eq "n"} { set m2 [expr {$c2+$ext}] } else { set m1 [expr {$c1-$ext}] }
+        }
+        rect metal1 [expr {$cx-0.13}] $m1 [expr {$cx+0.13}] $m2
+    }
+}
+
+# A diffusion strip with explicit geometry, for rows that need a wider end
+# region or an off-centre contact (room for a Metal1 riser beside a gate
+# that takes its poly contact on the lowest track).
+#   x0 x1 : diffusion ends;  gates: gate centre x (L 0.13)
+#   conts : list of {x net style}, style "std" (Metal1 grown towards the band
+#           to 0.35 tall, as shd::strip), "low" (as shd::strip_low) or "rail"
+# Each contact must keep 0.11 from the gates beside it and 0.07 from the ends.
+proc shd::dstrip {kind y1 y2 x0 x1 gates conts} {
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    rect $diff $x0 $y1 $x1 $y2
+    foreach gx $gates {
+        rect poly [expr {$gx-0.065}] [expr {$y1-0.18}] [expr {$gx+0.065}] [expr {$y2+0.18}]
+    }
+    set c1 [expr {$y1+0.07}]; set c2 [expr {$y2-0.07}]
+    foreach c $conts {
+        lassign $c cx net style
+        if {$cx-0.08 < $x0+0.07-1e-6 || $cx+0.08 > $x1-0.07+1e-6} { error "dstrip: contact $net at $cx too close to a diffusion end" }
+        foreach gx $gates {
+            if {abs($cx-$gx) < 0.065+0.11+0.08-1e-6} { error "dstrip: contact $net at $cx within 0.11 of the gate at $gx" }
+        }
+        rect $cont [expr {$cx-0.08}] $c1 [expr {$cx+0.08}] $c2
+        switch -- $style {
+            low {
+                if {$kind eq "n"} { set m1 $c1; set m2 [expr {$c2+0.03}] } else { set m1 [expr {$c1-0.03}]; set m2 $c2 }
+                rect metal1 [expr {$cx-0.16}] $m1 [expr {$cx+0.16}] $m2
+            }
+            rail { rect metal1 [expr {$cx-0.13}] $c1 [expr {$cx+0.13}] $c2 }
+            std {
+                set ext [expr {max(0.07, 0.35 - ($c2-$c1))}]
+                if {$kind eq "n"} { set m1 $c1; set m2 [expr {$c2+$ext}] } else { set m1 [expr {$c1-$ext}]; set m2 $c2 }
+                rect metal1 [expr {$cx-0.13}] $m1 [expr {$cx+0.13}] $m2
+            }
+            default { error "dstrip: unknown contact style $style" }
+        }
+    }
+}

@@ -86,7 +86,7 @@ proc sim::inst {iname file map} {
 
 proc sim::pwl {points} {
     set s "PWL("
-    foreach {t v} $points { append s "[format %.4g $t]n [format %.4g $v] " }
+    foreach {t v} $points { append s "[format %.6g $t]n [format %.6g $v] " }
     return "[string trimright $s])"
 }
 

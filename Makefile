@@ -8,13 +8,14 @@ NPROC   ?= $(shell nproc)
 MAKEFLAGS += --no-print-directory
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.mag))))
 LOGIC   := $(filter-out shd_tap shd_fill_%,$(CELLS))
-DUAL    := $(filter shd_tdpl_% shd_sabl_%,$(LOGIC))
+SEQC    := shd_tdpl_dff_x1 shd_tdpl_phgen_x1
+DUAL    := $(filter-out $(SEQC),$(filter shd_tdpl_% shd_sabl_%,$(LOGIC)))
 STATIC  := $(filter shd_inv_%,$(LOGIC))
 SIMC    := $(DUAL) $(STATIC)
 CORNERS := typ slow
 B       := build/cells
 TCL     := tclsh scripts/flow/cell.tcl
-LAYOUT  := scripts/magic/shd_layout.tcl
+LAYOUT  := scripts/magic/shd_layout.tcl scripts/magic/shd_channel.tcl
 
 .PHONY: all setup test draw check-draw views drc lvs sim reports clean
 .DELETE_ON_ERROR:
@@ -70,6 +71,97 @@ reports: check-draw drc lvs sim reports/design.md
 
 reports/design.md: build/sim/shd_tdpl_inv_x1/typ_case.res scripts/sim/study.tcl cells/shd_tdpl_inv_x1/shd_tdpl_inv_x1.cdl
 	@echo "sim  design study"; tclsh scripts/sim/study.tcl
+
+# --- library views and routed block (issue 5) -------------------------------
+# build/views/: the library LEF and both Liberty files regenerated from the
+# cells; `make test` fails if they differ from the committed lef/ and lib/
+# (`make views-update` copies them there).  Then the routed test block, its
+# sign-off and the view checks (asserted by tests/views_verdict.tcl).
+VW      := build/views
+VLIBS   := $(VW)/shadrail_typ_1p20V_25C.lib $(VW)/shadrail_slow_1p08V_125C.lib
+CHARDEP := scripts/char/char.tcl scripts/char/charlib.tcl scripts/sim/simlib.tcl
+BLK     := build/block
+BLKFLOW := tclsh scripts/openroad/block.flow.tcl
+VTESTS  := build/tests/lefpins.txt build/tests/xor.txt build/tests/arc_typ.txt \
+           build/tests/arc_slow.txt build/tests/damage.txt
+.PHONY: libviews views-update block
+all: libviews
+
+$(VW)/cells/%.lef: cells/$$*/$$*.mag scripts/lef/cell_lef.tcl
+	@mkdir -p $(VW)/cells; CELL=$* MAG=$< OUT=$@ magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	   scripts/lef/cell_lef.tcl > $(VW)/cells/$*.log 2>&1 || { echo "error: Magic LEF of $*, see $(VW)/cells/$*.log"; exit 1; }
+$(VW)/shadrail.lef: $(CELLS:%=$(VW)/cells/%.lef) scripts/lef/merge.tcl
+	@echo "lef  $(words $(CELLS)) cells"; tclsh scripts/lef/merge.tcl $@ $(CELLS) >/dev/null
+define CHARRULE
+build/char/$(2)/$(1).res: $(B)/$(1)/extract.ok $(B)/$(1)/views.ok cells/$(1)/$(1).cdl $(wildcard cells/$(1)/$(1).v) $(CHARDEP)
+	@echo "char $(1) $(2)"; tclsh scripts/char/char.tcl $(1) $(2) >/dev/null
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHARRULE,$(c),$(k)))))
+$(VW)/shadrail_typ_1p20V_25C.lib: $(CELLS:%=build/char/typ/%.res) scripts/char/libgen.tcl
+	@tclsh scripts/char/libgen.tcl typ $@ $(CELLS)
+$(VW)/shadrail_slow_1p08V_125C.lib: $(CELLS:%=build/char/slow/%.res) scripts/char/libgen.tcl
+	@tclsh scripts/char/libgen.tcl slow $@ $(CELLS)
+views-update: $(VW)/shadrail.lef $(VLIBS)
+	cp $(VW)/shadrail.lef lef/shadrail.lef
+	cp $(VLIBS) lib/
+
+$(BLK)/shd_block.v: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tests/cases/block_gen.tcl
+	@echo "blk  netlist"; $(BLKFLOW) netlist $(CELLS)
+$(BLK)/stats.txt: $(BLK)/shd_block.v $(VW)/shadrail.lef $(VLIBS) scripts/openroad/block.tcl
+	@echo "blk  place and route"; $(BLKFLOW) route $(CELLS)
+$(BLK)/shd_block.gds: $(BLK)/stats.txt scripts/klayout/block_gds.py
+	@echo "blk  merge GDS"; $(BLKFLOW) gds $(CELLS)
+$(BLK)/drc.txt: $(BLK)/shd_block.gds
+	@echo "blk  kit DRC"; $(BLKFLOW) drc $(CELLS)
+$(BLK)/lvs.txt: $(BLK)/shd_block.gds
+	@echo "blk  kit LVS"; $(BLKFLOW) lvs $(CELLS)
+$(BLK)/sta.txt: $(BLK)/stats.txt
+	@echo "blk  OpenSTA"; $(BLKFLOW) sta $(CELLS)
+block: $(BLK)/drc.txt $(BLK)/lvs.txt $(BLK)/sta.txt
+
+build/tests/lefpins.txt: $(VW)/shadrail.lef scripts/klayout/lef_pins.py
+	@mkdir -p build/tests; $(PYTHON_EXE) scripts/klayout/lef_pins.py $< $@ $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) >/dev/null || true
+build/tests/xor.txt: $(CELLS:%=$(B)/%/views.ok) scripts/klayout/xor_kit.py
+	@mkdir -p build/tests; $(PYTHON_EXE) scripts/klayout/xor_kit.py $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $@ $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) >/dev/null || true
+build/tests/arc_typ.txt: $(VW)/shadrail_typ_1p20V_25C.lib tests/arc_check.tcl
+	@echo "arc  typ (10 % check)"; tclsh tests/arc_check.tcl typ $< $@ $(CELLS) >/dev/null
+build/tests/arc_slow.txt: $(VW)/shadrail_slow_1p08V_125C.lib tests/arc_check.tcl
+	@echo "arc  slow (10 % check)"; tclsh tests/arc_check.tcl slow $< $@ $(CELLS) >/dev/null
+build/tests/damage.txt: $(VW)/shadrail.lef $(VLIBS) tests/damage.tcl tests/arc_check.tcl scripts/klayout/lef_pins.py scripts/klayout/xor_kit.py
+	@echo "dmg  damaged copies"; tclsh tests/damage.tcl $(CELLS) >/dev/null
+
+reports/library.md: $(CELLS:%=build/char/typ/%.res) $(CELLS:%=build/char/slow/%.res) scripts/char/library_report.tcl scripts/char/phases.md
+	@tclsh scripts/char/library_report.tcl $@ $(CELLS) >/dev/null
+reports/block.md: block scripts/openroad/block_report.tcl
+	@tclsh scripts/openroad/block_report.tcl $@ $(CELLS) >/dev/null
+libviews: $(VW)/shadrail.lef $(VLIBS) block $(VTESTS) reports/library.md reports/block.md
+# --- end of library views and routed block (issue 5) ------------------------
+
+# --- sequential cells and planted faults (issue 4) ---------------------------
+# shd_tdpl_dff_x1 and shd_tdpl_phgen_x1 (SEQC, kept out of the combinational
+# benches above) run in scripts/sim/seq.tcl: the generator drives the
+# flip-flop, beside the kit's sg13g2_dfrbp_1; one run per corner writes
+# build/seq/shd_tdpl_dff_x1/<corner>.res and the two cells' case results that
+# verdict.tcl asserts.  Planted faults (scripts/faults/faults.tcl): faulty
+# copies made in build/faults/, each must fail a check; the summary asserts it.
+SEQDEPS := scripts/sim/seq.tcl scripts/sim/simlib.tcl \
+           $(foreach c,$(SEQC) shd_tdpl_inv_x1 shd_inv_x1,$(B)/$(c)/extract.ok) \
+           $(foreach c,$(SEQC),cells/$(c)/$(c).v)
+FAULTS  := dff_rails dff_nodis inv_nodis
+build/seq/shd_tdpl_dff_x1/%.res: $(SEQDEPS)
+	@echo "seq  flip-flop + phase generator $*"; tclsh scripts/sim/seq.tcl run $* >/dev/null
+build/faults/%.lvs: scripts/faults/faults.tcl scripts/lib/common.tcl scripts/flow/cell.tcl \
+                    $(B)/shd_tap/views.ok $(foreach c,shd_tdpl_dff_x1 shd_tdpl_inv_x1,cells/$(c)/$(c).mag cells/$(c)/$(c).cdl cells/$(c)/$(c).v)
+	@echo "flt  plant $*"; tclsh scripts/faults/faults.tcl make $* >/dev/null && touch $@
+build/faults/%.sim: build/faults/%.lvs $(SEQDEPS) scripts/sim/bench.tcl
+	@echo "flt  simulate $*"; tclsh scripts/faults/faults.tcl sim $* >/dev/null && touch $@
+build/faults/summary.res: $(FAULTS:%=build/faults/%.sim)
+	@tclsh scripts/faults/faults.tcl summary
+reports/sequential.md: build/seq/shd_tdpl_dff_x1/typ.res build/seq/shd_tdpl_dff_x1/slow.res build/faults/summary.res
+	@tclsh scripts/sim/seq.tcl report >/dev/null
+sim: build/seq/shd_tdpl_dff_x1/typ.res build/seq/shd_tdpl_dff_x1/slow.res
+reports: reports/sequential.md
+# --- end of sequential cells and planted faults (issue 4) --------------------
 
 test:
 	@$(MAKE) -k -j$(NPROC) all; rc=$$?; \

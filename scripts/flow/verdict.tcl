@@ -30,6 +30,12 @@ foreach c $argv {
 set a [res::drc [shd::builddir array drc.txt]]
 if {$a eq ""} { fail "abutment array: no DRC result" }
 foreach r $a { lassign $r ctx tot rules; if {$tot ne "0"} { fail "abutment array: $tot error(s) $rules" } }
+# library views, routed block (issue 5): tests/views_verdict.tcl
+source [file join $shd::root tests views_verdict.tcl]
+foreach f [views::verdict $argv] { fail $f }
+# sequential cells and planted faults (issue 4): scripts/faults/verdict.tcl
+source [file join $shd::root scripts faults verdict.tcl]
+foreach f [seqv::verdict] { fail $f }
 if {[llength $fails]} {
     foreach f $fails { puts "FAIL $f" }
     puts "[llength $fails] check(s) failed"

@@ -79,7 +79,16 @@ proc shd::cells {} {
     }
     return $out
 }
-proc shd::celldir {c} { variable root; file join $root cells $c }
+proc shd::celldir {c} {
+    variable root
+    # SHD_EXTRA_CELLS (unset by default): a folder of further cell folders,
+    # searched first; the planted-fault copies (scripts/faults) live there
+    global env
+    if {[info exists env(SHD_EXTRA_CELLS)] && [file isdirectory [file join $env(SHD_EXTRA_CELLS) $c]]} {
+        return [file join $env(SHD_EXTRA_CELLS) $c]
+    }
+    file join $root cells $c
+}
 proc shd::builddir {args} { variable root; file join $root build {*}$args }
 
 # Pins of a cell, in the order of its hand-written schematic's .SUBCKT line.

@@ -1,6 +1,7 @@
 # draw.tcl -- run one cell's drawing script and save its .mag.
 # Run: SCRIPT=cells/<cell>/<cell>.tcl OUTDIR=<dir> magic -dnull -noconsole -rcfile <kit rc> draw.tcl
 source [file join [file dirname [info script]] shd_layout.tcl]
+source [file join [file dirname [info script]] shd_channel.tcl]
 set script $env(SCRIPT)
 if {![file readable $script]} { puts stderr "error: $script: no such drawing script"; exit 1 }
 # shd::finish saves into the script's folder unless OUTDIR redirects it.

@@ -14,7 +14,7 @@ set base [shd::builddir sim $cell typ_case]
 set deck [shd::slurp [file join $base bench.sp]]
 set dir [shd::builddir study]
 file mkdir $dir
-file copy -force [file join [shd::kit] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+sim::spiceinit $dir
 shd::run [file join $dir cdl2spice.log] tclsh [file join $shd::root scripts lvs cdl2spice.tcl] \
     [file join [shd::celldir $cell] $cell.cdl] [file join $dir sch.sp]
 set sch [shd::slurp [file join $dir sch.sp]]

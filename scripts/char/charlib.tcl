@@ -1,0 +1,651 @@
+# charlib.tcl -- Shadrail characteriser (shdchar): NLDM tables, pin
+# capacitances, internal energy and leakage of one cell at one corner, from
+# ngspice runs on the cell's extracted netlist (build/cells/<c>/ext/
+# ctx_<c>.pex.spice, the cell between two taps, parasitic C from Magic).
+# Sourced after scripts/lib/common.tcl and scripts/sim/simlib.tcl (corners).
+#
+# Method
+# - Index points: the kit's own 7x7 (input transition x output load), read from
+#   the TIMING_DELAY_7x7ds1 template of the kit's sg13g2_stdcell Liberty of the
+#   same corner.  Transition = 20-80 % time, delay = 50 % to 50 %, as the kit.
+# - Every table point is one instance of the cell in ONE ngspice deck (all 49
+#   points of all arcs of a cell and corner in one run): its own supply (for
+#   its energy), its own ideal ramp sources on every input (full ramp = slew /
+#   0.6), the load C on every output (to VSS).
+# - Dual-rail cells run a sequence of characterisation cycles, each with the
+#   phases of the family (TDPL: pre-charge PRE_N=0, evaluate EVAL=1, discharge
+#   DIS=1 with EVAL held; SABL: CLK=0 pre-charge, CLK=1 evaluate), windows long
+#   enough for the slowest point.  A cycle either applies the data before the
+#   evaluate edge (an EVAL/CLK -> rail arc) or one data rail after it (a data
+#   rail -> rail arc).  Which rail of which value makes which output fall is
+#   read from the cell's Verilog model (model_table below), so a new cell
+#   needs no edit here.
+# - Internal energy = energy from the cell's own supply in the window of the
+#   event minus C*V^2 for every load charged from it (Liberty's switching
+#   power, 0.5*C*V^2 per toggle, accounts for that).  Leakage: mean supply
+#   power in quiet windows (pre-charged and evaluated states).
+# - Pin capacitance: charge delivered by the ideal source over the pin's
+#   rising ramp, divided by VDD (instance of the smallest slew and load).
+namespace eval char {
+    variable tool "shdchar (scripts/char, Shadrail's Tcl-driven ngspice characteriser)"
+    # windows (ns); every ramp is at most 2.5074/0.6 = 4.18 ns
+    variable Rm 4.5
+    variable W 20.0
+    variable tmax 20p
+}
+
+# Window length (ns) and largest time step of a deck, from its load (pF):
+# the slowest event is a 3-high NMOS stack or a 0.42 um PMOS driving the load
+# after a 4.2 ns input ramp; measured worst (shd_tdpl_inv_x1, 0.3 pF, slow):
+# well inside 4.5 + 60 ns/pF.  A measurement that does not complete in its
+# window fails the run (missing value), it is never clipped.
+proc char::windows {corner load} {
+    variable W; variable tmax
+    set k [expr {$corner eq "slow" ? 60.0 : 40.0}]
+    set W [format %.2f [expr {5.5 + $k*$load}]]
+    set tmax [format %.0fp [expr {20.0 + 400.0*$load}]]
+}
+
+proc char::kitlib {corner} {
+    set f [dict get {typ sg13g2_stdcell_typ_1p20V_25C.lib slow sg13g2_stdcell_slow_1p08V_125C.lib} $corner]
+    return [file join [shd::kit] libs.ref sg13g2_stdcell lib $f]
+}
+# The kit's 7x7 index points: {slews loads}
+proc char::index {corner} {
+    set txt [shd::slurp [kitlib $corner]]
+    if {![regexp {lu_table_template \(TIMING_DELAY_7x7ds1\) \{[^\}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);} $txt -> i1 i2]} {
+        shd::die "[kitlib $corner]: no TIMING_DELAY_7x7ds1 template with index_1/index_2"
+    }
+    set s [lmap x [split $i1 ,] {string trim $x}]
+    set c [lmap x [split $i2 ,] {string trim $x}]
+    if {[llength $s] != 7 || [llength $c] != 7} { shd::die "[kitlib $corner]: template is not 7x7" }
+    return [list $s $c]
+}
+
+# Pin directions from the schematic's *.PININFO
+proc char::pininfo {c} {
+    set cdl [file join [shd::celldir $c] $c.cdl]
+    set d {}
+    foreach line [split [shd::slurp $cdl] \n] {
+        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> l]} {
+            foreach pd $l { lassign [split $pd :] p dir; dict set d $p $dir }
+        }
+    }
+    return $d
+}
+
+# Kind of a cell: physical (tap/fill), static, dual (combinational dual-rail),
+# seq (outputs Q/Q_N), or unsupported.
+proc char::kind {c} {
+    if {$c eq "shd_tap" || [string match shd_fill_* $c]} { return physical }
+    set fam [sim::family $c]
+    set pins [shd::cdlpins $c]
+    if {$fam eq "static"} { return static }
+    if {$fam in {tdpl sabl} && "Y" in $pins && "Y_N" in $pins && [sim::pairs $c] ne ""} { return dual }
+    if {$fam in {tdpl sabl} && "Q" in $pins && "Q_N" in $pins} { return seq }
+    return unsupported
+}
+
+# Cell area from our LEF view (um^2)
+proc char::area {c} {
+    set f [shd::builddir cells $c $c.lef]
+    if {![regexp {SIZE (\S+) BY (\S+) ;} [shd::slurp $f] -> w h]} { shd::die "$f: no SIZE" }
+    return [format %.4f [expr {$w*$h}]]
+}
+
+# --- which data rail makes which output rail fall: from the Verilog model --
+# Returns dict: values -> list of {value rails_high out}, where out maps each
+# output rail to 0/1 after evaluate with those rails high.
+proc char::model_table {c dir} {
+    set fam [sim::family $c]
+    set pairs [sim::pairs $c]
+    set n [llength $pairs]
+    set outs {Y Y_N}
+    set vecs {}
+    for {set v 0} {$v < (1<<$n)} {incr v} {
+        set rails {}
+        for {set j 0} {$j < $n} {incr j} {
+            set p [lindex $pairs $j]
+            lappend rails [expr {[sim::bit $v $j $n] ? $p : "${p}_N"}]
+        }
+        lappend vecs [list $v $rails]
+        foreach r $rails { lappend vecs [list $v [lsearch -all -inline -not -exact $rails $r]] }
+    }
+    set tb {}
+    lappend tb "`timescale 1ns/1ps" "module tb;"
+    set regs {}
+    foreach p $pairs { lappend regs $p ${p}_N }
+    set conn [lmap p $regs {format ".%s(%s)" $p $p}]
+    if {$fam eq "tdpl"} { lappend regs PRE_N EVAL DIS; lappend conn .PRE_N(PRE_N) .EVAL(EVAL) .DIS(DIS) } else { lappend regs CLK; lappend conn .CLK(CLK) }
+    lappend conn .Y(Y) .Y_N(Y_N)
+    lappend tb "  reg [join $regs ,];" "  wire Y, Y_N;" "  $c dut([join $conn ,]);" "  initial begin"
+    set allz [join [lmap p $pairs {format "%s=0; %s_N=0;" $p $p}] " "]
+    set i 0
+    foreach vr $vecs {
+        lassign $vr v rails
+        set set [join [lmap r $rails {format "%s=1;" $r}] " "]
+        if {$fam eq "tdpl"} {
+            lappend tb "    DIS=0; EVAL=0; PRE_N=0; #1 $allz #1 PRE_N=1; #1 EVAL=1; #1 $set #1 \$display(\"m $i %b %b\", Y, Y_N);"
+        } else {
+            lappend tb "    CLK=0; #1 $allz #1 CLK=1; #1 $set #1 \$display(\"m $i %b %b\", Y, Y_N);"
+        }
+        incr i
+    }
+    lappend tb "    \$finish;" "  end" "endmodule"
+    file mkdir $dir
+    set tbf [file join $dir model_tb.v]
+    shd::spit $tbf "[join $tb \n]\n"
+    set vvp [file join $dir model_tb.vvp]
+    shd::run [file join $dir iverilog.log] iverilog -o $vvp $tbf [file join [shd::celldir $c] $c.v]
+    set res {}
+    foreach line [split [exec vvp -n $vvp] \n] {
+        if {[regexp {^m (\d+) (\S) (\S)} $line -> k y yn]} {
+            lassign [lindex $vecs $k] v rails
+            lappend res [list $v $rails [dict create Y $y Y_N $yn]]
+        }
+    }
+    if {[llength $res] != [llength $vecs]} { shd::die "$c: Verilog model gave [llength $res] of [llength $vecs] answers (see $dir)" }
+    return $res
+}
+
+# Scenarios (one characterisation cycle each) of a dual-rail cell:
+#   {eval RAILS OUT}        all RAILS high before evaluate; OUT falls on EVAL/CLK
+#   {data RAILS LATE OUT}   RAILS minus LATE before evaluate, LATE after; OUT falls on LATE
+# plus the output that stays high (falls on DIS) for each.
+proc char::scenarios {c dir} {
+    set tab [model_table $c $dir]
+    set full {}
+    foreach r $tab { lassign $r v rails out; if {![dict exists $full $v]} { dict set full $v [list $rails $out] } }
+    set sc {}
+    # evaluate-edge arcs: the first value that makes each output rail fall
+    foreach o {Y Y_N} {
+        dict for {v ro} $full {
+            lassign $ro rails out
+            if {[dict get $out $o] eq "0"} {
+                set other [expr {$o eq "Y" ? "Y_N" : "Y"}]
+                if {[dict get $out $other] ne "1"} { shd::die "$c: model gives $o=0 and $other=[dict get $out $other] for value $v (expected one rail low)" }
+                lappend sc [list eval $rails {} $o $other]
+                break
+            }
+        }
+    }
+    # data arcs: rail p alone completes the pull-down of output o
+    set seen {}
+    foreach r $tab {
+        lassign $r v rails out
+        lassign [dict get $full $v] frails fout
+        if {[llength $rails] == [llength $frails]} continue
+        set late [lindex [lmap x $frails {expr {$x in $rails ? [continue] : $x}}] 0]
+        foreach o {Y Y_N} {
+            if {[dict get $fout $o] eq "0" && [dict get $out $o] eq "1" && ![dict exists $seen $late,$o]} {
+                dict set seen $late,$o 1
+                lappend sc [list data $frails $late $o [expr {$o eq "Y" ? "Y_N" : "Y"}]]
+            }
+        }
+    }
+    if {[llength $sc] < 2} { shd::die "$c: the Verilog model makes no output rail fall (no arcs)" }
+    return $sc
+}
+
+# --- deck building ----------------------------------------------------------
+# A PWL source from a list of {time level} steps, ramp tr (ns), start level.
+proc char::pwl {start steps tr} {
+    set pts [list 0 $start]
+    set cur $start
+    foreach {t l} $steps {
+        if {$l == $cur} continue
+        lappend pts $t $cur [expr {$t+$tr}] $l
+        set cur $l
+    }
+    set s "PWL("
+    foreach {t v} $pts { append s "[format %.5g $t]n [format %.5g $v] " }
+    return "[string trimright $s])"
+}
+
+proc char::corner_header {cell corner} {
+    set cd [sim::corner $corner]
+    return [list "* $cell $corner -- generated by scripts/char ($char::tool)" \
+        ".lib cornerMOSlv.lib [dict get $cd lib]" ".temp [dict get $cd temp]" \
+        ".include [sim::pex $cell]"]
+}
+
+# Run a deck in dir; returns dict of measurements (name -> value), dies on
+# ngspice failure or a missing measurement.
+proc char::run {dir deck names} {
+    file mkdir $dir
+    sim::spiceinit $dir
+    set sp [file join $dir char.sp]
+    shd::spit $sp "[join $deck \n]\n"
+    global env
+    set env(PDK) ihp-sg13g2
+    set here [pwd]; cd $dir
+    set rc [catch {exec ngspice -b char.sp >& ngspice.log}]
+    cd $here
+    set log [file join $dir ngspice.log]
+    set meas {}
+    foreach line [split [shd::slurp $log] \n] {
+        if {[regexp {^(m\S+)\s+=\s+(\S+)} $line -> k v]} { dict set meas $k $v }
+    }
+    # ngspice prints measurement names in lower case
+    set miss {}
+    set out {}
+    foreach n $names {
+        set l [string tolower $n]
+        if {![dict exists $meas $l] || ![string is double -strict [dict get $meas $l]]} { lappend miss $n } else { dict set out $n [dict get $meas $l] }
+    }
+    if {$miss ne ""} {
+        shd::die "$sp: [llength $miss] measurement(s) failed, e.g. [lrange $miss 0 4] (see $log)"
+    }
+    if {[regexp -nocase {non-increasing PWL} [shd::slurp $log]]} { shd::die "$sp: a PWL source has non-increasing time points (see $log)" }
+    return $out
+}
+
+# Points: list of {slew load} (ns, pF).  Returns per point dict of arcs.
+# --- static single-input inverting cell -------------------------------------
+proc char::static_deck {cell corner points dir} {
+    variable W
+    set vdd [dict get [sim::corner $corner] vdd]
+    set ports [lindex [sim::ports [sim::pex $cell]] 1]
+    set deck [corner_header $cell $corner]
+    set names {}
+    set meas {}
+    set t1 2.0; set t2 [expr {$t1+$W}]; set tend [expr {$t2+$W}]
+    set k 0
+    foreach pt $points {
+        lassign $pt s cl
+        set tr [expr {$s/0.6}]
+        lappend deck "VDD$k vdd$k 0 $vdd" "VA$k a$k 0 [pwl 0 [list $t1 $vdd $t2 0] $tr]"
+        set map [dict create VDD vdd$k VSS 0 A a$k Y y$k]
+        lappend deck [sim::inst D$k [sim::pex $cell] $map] "CL$k y$k 0 ${cl}p"
+        set h [expr {$vdd/2}]; set lo [expr {0.2*$vdd}]; set hi [expr {0.8*$vdd}]
+        # A rise -> Y fall
+        lappend meas "meas tran m${k}_df trig v(a$k) val=$h rise=1 td=[expr {$t1-0.01}]n targ v(y$k) val=$h fall=1 td=${t1}n"
+        lappend meas "meas tran m${k}_tf trig v(y$k) val=$hi fall=1 td=${t1}n targ v(y$k) val=$lo fall=1 td=${t1}n"
+        lappend meas "meas tran m${k}_ef integ i(vdd$k) from=[expr {$t1-0.5}]n to=[expr {$t2-0.5}]n"
+        # A fall -> Y rise
+        lappend meas "meas tran m${k}_dr trig v(a$k) val=$h fall=1 td=[expr {$t2-0.01}]n targ v(y$k) val=$h rise=1 td=${t2}n"
+        lappend meas "meas tran m${k}_tr trig v(y$k) val=$lo rise=1 td=${t2}n targ v(y$k) val=$hi rise=1 td=${t2}n"
+        lappend meas "meas tran m${k}_er integ i(vdd$k) from=[expr {$t2-0.5}]n to=[expr {$tend-0.5}]n"
+        lappend names m${k}_df m${k}_tf m${k}_ef m${k}_dr m${k}_tr m${k}_er
+        if {$k == 0} {
+            lappend meas "meas tran m0_qa integ i(va0) from=${t1}n to=[expr {$t1+$tr+1.0}]n"
+            lappend meas "meas tran m0_l1 avg i(vdd0) from=[expr {$t1+$W-3}]n to=[expr {$t1+$W-1}]n"
+            lappend meas "meas tran m0_l0 avg i(vdd0) from=[expr {$t2+$W-3}]n to=[expr {$t2+$W-1}]n"
+            lappend names m0_qa m0_l1 m0_l0
+        }
+        incr k
+    }
+    lappend deck ".options method=trap trtol=1" ".tran 2p ${tend}n 0 $char::tmax" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    set m [run $dir $deck $names]
+    set res {}
+    set k 0
+    foreach pt $points {
+        lassign $pt s cl
+        set cv2 [expr {$cl*1e-12*$vdd*$vdd}]
+        # meas integ gives charge (A*s): ngspice time is in seconds
+        set ef [expr {-[dict get $m m${k}_ef]*$vdd}]
+        set er [expr {-[dict get $m m${k}_er]*$vdd - $cv2}]
+        dict set res $k [dict create \
+            Y,A,fall [list [dict get $m m${k}_df] [expr {[dict get $m m${k}_tf]}] $ef] \
+            Y,A,rise [list [dict get $m m${k}_dr] [expr {[dict get $m m${k}_tr]}] $er]]
+        incr k
+    }
+    set extra [dict create \
+        cap [dict create A [expr {abs([dict get $m m0_qa])/$vdd}]] \
+        leak [expr {-$vdd*([dict get $m m0_l1]+[dict get $m m0_l0])/2.0}]]
+    return [list $res $extra]
+}
+
+# --- dual-rail combinational cell -----------------------------------------
+# Cycle plan: list of dicts {start, steps per pin, windows} for the scenarios.
+proc char::dual_plan {cell sc vdd} {
+    variable Rm; variable W
+    set fam [sim::family $cell]
+    set pairs [sim::pairs $cell]
+    set rails {}
+    foreach p $pairs { lappend rails $p ${p}_N }
+    # warm-up cycle: the first scenario again
+    set cycles [concat [list [lindex $sc 0]] $sc]
+    set t 1.0
+    set steps {}
+    foreach r $rails { dict set steps $r {} }
+    set plan {}
+    foreach s $cycles {
+        lassign $s type on late o other
+        set early [expr {$type eq "eval" ? $on : [lsearch -all -inline -not -exact $on $late]}]
+        set c0 $t
+        set te [expr {$c0 + $W + $Rm + 0.5}]
+        set tl [expr {$te + $Rm + 1.0}]
+        set td [expr {$tl + $W}]
+        if {$fam eq "tdpl"} {
+            # c0: the previous discharge ends: EVAL, DIS fall with PRE_N (the
+            # rails start rising through the headers as soon as DIS falls, so
+            # the pre-charge edge is DIS and PRE_N together); data rails reset
+            set ta [expr {$td + $W}]
+            set tend [expr {$ta + $Rm + 1.0}]
+            dict lappend steps PRE_N $c0 0 [expr {$c0+$W}] $vdd
+            dict lappend steps EVAL $c0 0 $te $vdd
+            dict lappend steps DIS $c0 0 $td $vdd
+            foreach r $rails {
+                dict lappend steps $r $c0 0
+                if {$r in $early} { dict lappend steps $r [expr {$c0+$Rm+1.0}] $vdd }
+                if {$r eq $late} { dict lappend steps $r $tl $vdd }
+                dict lappend steps $r $ta $vdd
+            }
+        } else {
+            # SABL: CLK falls at c0 (pre-charge), rises at te (evaluate); the
+            # rails fall with CLK
+            set tend [expr {$td}]
+            dict lappend steps CLK $c0 0 $te $vdd
+            foreach r $rails {
+                dict lappend steps $r $c0 0
+                if {$r in $early} { dict lappend steps $r [expr {$c0+$Rm+1.0}] $vdd }
+                if {$r eq $late} { dict lappend steps $r $tl $vdd }
+            }
+        }
+        lappend plan [dict create type $type on $on late $late o $o other $other c0 $c0 te $te tl $tl td $td tend $tend]
+        set t $tend
+    }
+    # one more pre-charge edge closes the last cycle
+    if {$fam eq "sabl"} {
+        dict lappend steps CLK $t 0
+    } else {
+        foreach p {PRE_N EVAL DIS} { dict lappend steps $p $t 0 }
+    }
+    foreach r $rails { dict lappend steps $r $t 0 }
+    set t [expr {$t + $Rm + 1.0}]
+    return [list $plan $steps $t $rails]
+}
+
+proc char::dual_deck {cell corner points dir} {
+    set vdd [dict get [sim::corner $corner] vdd]
+    set fam [sim::family $cell]
+    set sc [scenarios $cell $dir]
+    lassign [dual_plan $cell $sc $vdd] plan steps tstop rails
+    set ctl [expr {$fam eq "tdpl" ? {PRE_N EVAL DIS} : {CLK}}]
+    set init [dict create PRE_N $vdd EVAL $vdd DIS $vdd CLK $vdd]
+    set deck [corner_header $cell $corner]
+    set meas {}; set names {}
+    set h [expr {$vdd/2}]; set lo [expr {0.2*$vdd}]; set hi [expr {0.8*$vdd}]
+    set k 0
+    foreach pt $points {
+        lassign $pt s cl
+        set tr [expr {$s/0.6}]
+        lappend deck "VDD$k vdd$k 0 $vdd"
+        set map [dict create VDD vdd$k VSS 0 Y y$k Y_N yn$k]
+        foreach p [concat $ctl $rails] {
+            set n [string tolower $p]$k
+            set st [expr {[dict exists $init $p] ? [dict get $init $p] : ($fam eq "tdpl" ? $vdd : 0)}]
+            lappend deck "V$n $n 0 [pwl $st [dict get $steps $p] $tr]"
+            dict set map $p $n
+        }
+        lappend deck [sim::inst D$k [sim::pex $cell] $map] "CLY$k y$k 0 ${cl}p" "CLYN$k yn$k 0 ${cl}p"
+        set ci 0
+        foreach cy $plan {
+            if {$ci == 0} { incr ci; continue }   ;# warm-up
+            dict with cy {}
+            set node [dict create Y y$k Y_N yn$k]
+            set no [dict get $node $o]; set nh [dict get $node $other]
+            set pre [expr {$fam eq "tdpl" ? "pre_n$k" : "clk$k"}]
+            set ev [expr {$fam eq "tdpl" ? "eval$k" : "clk$k"}]
+            set base m${k}_$ci
+            # pre-charge: PRE_N (CLK) fall -> each rail that was low rises
+            set rising [expr {$fam eq "tdpl" ? {Y Y_N} : [list [dict get [lindex $plan [expr {$ci-1}]] o]]}]
+            foreach r $rising {
+                set nr [dict get $node $r]
+                lappend meas "meas tran ${base}_pd_$r trig v($pre) val=$h fall=1 td=[expr {$c0-0.01}]n targ v($nr) val=$h rise=1 td=${c0}n"
+                lappend meas "meas tran ${base}_pt_$r trig v($nr) val=$lo rise=1 td=${c0}n targ v($nr) val=$hi rise=1 td=${c0}n"
+                lappend names ${base}_pd_$r ${base}_pt_$r
+            }
+            lappend meas "meas tran ${base}_pe integ i(vdd$k) from=${c0}n to=[expr {$te-0.5}]n"
+            lappend meas "meas tran ${base}_ee integ i(vdd$k) from=[expr {$te-0.5}]n to=${td}n"
+            lappend names ${base}_pe ${base}_ee
+            # evaluate: EVAL (CLK) rise or the late rail's rise -> o falls
+            set trig [expr {$type eq "eval" ? $ev : "[string tolower $late]$k"}]
+            set tt [expr {$type eq "eval" ? $te : $tl}]
+            lappend meas "meas tran ${base}_ed trig v($trig) val=$h rise=1 td=[expr {$tt-0.01}]n targ v($no) val=$h fall=1 td=${tt}n"
+            lappend meas "meas tran ${base}_et trig v($no) val=$hi fall=1 td=${tt}n targ v($no) val=$lo fall=1 td=${tt}n"
+            lappend meas "meas tran ${base}_hold min v($nh) from=${tt}n to=[expr {$td-0.5}]n"
+            lappend names ${base}_ed ${base}_et ${base}_hold
+            if {$fam eq "tdpl"} {
+                lappend meas "meas tran ${base}_dd trig v(dis$k) val=$h rise=1 td=[expr {$td-0.01}]n targ v($nh) val=$h fall=1 td=${td}n"
+                lappend meas "meas tran ${base}_dt trig v($nh) val=$hi fall=1 td=${td}n targ v($nh) val=$lo fall=1 td=${td}n"
+                lappend meas "meas tran ${base}_de integ i(vdd$k) from=${td}n to=${tend}n"
+                lappend names ${base}_dd ${base}_dt ${base}_de
+            }
+            if {$k == 0} {
+                # input charge over each pin's rising ramp in this cycle
+                if {$ci == 1} {
+                    foreach p $ctl {
+                        set tp [dict get [dict create PRE_N [expr {$te-$char::Rm-0.5}] EVAL [expr {$te-0.1}] DIS [expr {$td-0.1}] CLK [expr {$te-0.1}]] $p]
+                        lappend meas "meas tran ${base}_q_$p integ i(v[string tolower $p]$k) from=${tp}n to=[expr {$tp+$tr+1.0}]n"
+                        lappend names ${base}_q_$p
+                    }
+                }
+                if {$type eq "data"} {
+                    lappend meas "meas tran ${base}_q_$late integ i(v[string tolower $late]$k) from=${tl}n to=[expr {$tl+$tr+1.0}]n"
+                    lappend names ${base}_q_$late
+                }
+            }
+            incr ci
+        }
+        incr k
+    }
+    lappend deck ".options method=trap trtol=1" ".tran 2p [format %.3f $tstop]n 0 $char::tmax" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    set m [run $dir $deck $names]
+    # --- reduce to arcs ------------------------------------------------------
+    # arcs: key "OUT,RELATED,TYPE" -> per point {delay trans energy}
+    set res {}
+    set extra [dict create cap {} leak 0 scen $sc checks {}]
+    set k 0
+    foreach pt $points {
+        lassign $pt s cl
+        set cv2 [expr {$cl*1e-12*$vdd*$vdd}]
+        set ci 0
+        set arcs {}
+        foreach cy $plan {
+            if {$ci == 0} { incr ci; continue }
+            dict with cy {}
+            set base m${k}_$ci
+            # the rail that should stay high must stay above 80 % (functional check)
+            set hmin [dict get $m ${base}_hold]
+            if {$hmin < 0.8*$vdd} { shd::die "$cell $corner point $pt cycle $ci: rail $other dipped to [format %.3f $hmin] V while $o evaluated (see $dir)" }
+            set rising [expr {$fam eq "tdpl" ? {Y Y_N} : [list [dict get [lindex $plan [expr {$ci-1}]] o]]}]
+            set pe [expr {-[dict get $m ${base}_pe]*$vdd - [llength $rising]*$cv2}]
+            foreach r $rising {
+                # TDPL: PRE_N and DIS fall together; the same table serves both
+                foreach rp [expr {$fam eq "tdpl" ? {PRE_N DIS} : {CLK}}] {
+                    set key $r,$rp,falling_edge
+                    if {![dict exists $arcs $key]} {
+                        dict set arcs $key [list [dict get $m ${base}_pd_$r] [dict get $m ${base}_pt_$r] [expr {$pe/[llength $rising]}]]
+                    }
+                }
+            }
+            set ee [expr {-[dict get $m ${base}_ee]*$vdd}]
+            set rel [expr {$type eq "eval" ? ($fam eq "tdpl" ? "EVAL" : "CLK") : $late}]
+            set tt [expr {$type eq "eval" ? "rising_edge" : "combinational"}]
+            set key $o,$rel,$tt
+            if {![dict exists $arcs $key]} { dict set arcs $key [list [dict get $m ${base}_ed] [dict get $m ${base}_et] $ee] }
+            if {$fam eq "tdpl"} {
+                set de [expr {-[dict get $m ${base}_de]*$vdd}]
+                set key $other,DIS,rising_edge
+                if {![dict exists $arcs $key]} { dict set arcs $key [list [dict get $m ${base}_dd] [dict get $m ${base}_dt] $de] }
+            }
+            if {$k == 0} {
+                if {$ci == 1} { foreach p $ctl { dict set extra cap $p [expr {abs([dict get $m ${base}_q_$p])/$vdd}] } }
+                if {$type eq "data" && ![dict exists $extra cap $late]} { dict set extra cap $late [expr {abs([dict get $m ${base}_q_$late])/$vdd}] }
+            }
+            incr ci
+        }
+        dict set res $k $arcs
+        incr k
+    }
+    foreach r $rails { if {![dict exists $extra cap $r]} { dict set extra cap $r 0.0 } }
+    return [list $res $extra]
+}
+
+# Leakage of a dual-rail cell: mean supply power in two states held 150 ns
+# (internal nodes charge through sub-threshold devices for tens of ns, which
+# is not leakage): pre-charge (PRE_N=0 / CLK=0) and evaluated with RAILS high.
+# (The idle gap PRE_N=1, EVAL=0 leaves the rails floating above VDD, kicked
+# by PRE_N; they bleed back into the supply, which is no leakage either.)
+proc char::leak_deck {cell corner rails dir} {
+    set vdd [dict get [sim::corner $corner] vdd]
+    set fam [sim::family $cell]
+    set all {}; foreach q [sim::pairs $cell] { lappend all $q ${q}_N }
+    set deck [corner_header $cell $corner]
+    set tr 0.05
+    lappend deck "VDD0 vdd0 0 $vdd"
+    set map [dict create VDD vdd0 VSS 0 Y y0 Y_N yn0]
+    if {$fam eq "tdpl"} {
+        set steps [dict create PRE_N {1 0 200 $vdd} EVAL {200 $vdd} DIS {}]
+        set init [dict create PRE_N $vdd EVAL 0 DIS 0]
+    } else {
+        set steps [dict create CLK {200 $vdd}]
+        set init [dict create CLK 0]
+    }
+    foreach q $all { dict set steps $q [expr {$q in $rails ? {201 $vdd} : {}}]; dict set init $q 0 }
+    dict for {q st} $steps {
+        set n [string tolower $q]0
+        lappend deck "V$n $n 0 [pwl [dict get $init $q] [subst $st] $tr]"
+        dict set map $q $n
+    }
+    lappend deck [sim::inst D0 [sim::pex $cell] $map]
+    lappend deck ".options method=trap trtol=1" ".tran 2p 400n 0 1n" ".control" "run" \
+        "meas tran m_l0 avg i(vdd0) from=150n to=199n" "meas tran m_l1 avg i(vdd0) from=350n to=399n" "quit" ".endc" ".end"
+    set m [run $dir $deck {m_l0 m_l1}]
+    return [expr {-$vdd*([dict get $m m_l0]+[dict get $m m_l1])/2.0}]
+}
+
+# Setup of a data rail's reset (fall) against the evaluate edge: a rail left
+# high from the previous cycle must fall before EVAL (CLK) rises, or it pulls
+# down the output rail it feeds.  For each data rail p, a scenario whose value
+# does NOT let o fall, with p lingering: its 50 % fall swept against the
+# evaluate edge's 50 % in steps of STEP ns; setup = the latest lingering fall
+# (relative to the edge, negative = before it) at which the rail o still ends
+# evaluate above 80 % VDD and the output that should fall still falls.
+# Mid slew (kit index 3) on all pins, mid load.
+proc char::setup_deck {cell corner dir} {
+    variable Rm; variable W
+    set vdd [dict get [sim::corner $corner] vdd]
+    set fam [sim::family $cell]
+    set tab [model_table $cell $dir]
+    lassign [index $corner] slews loads
+    set s [lindex $slews 2]; set cl [lindex $loads 2]
+    set tr [expr {$s/0.6}]
+    windows $corner $cl
+    set ctl [expr {$fam eq "tdpl" ? {PRE_N EVAL DIS} : {CLK}}]
+    set pairs [sim::pairs $cell]
+    set rails {}; foreach p $pairs { lappend rails $p ${p}_N }
+    # per rail p: a full value whose output rail o stays high, but where
+    # (value's rails + p) makes o fall
+    set full {}
+    foreach r $tab { lassign $r v rl out; if {![dict exists $full $v]} { dict set full $v [list $rl $out] } }
+    set cases {}
+    foreach p $rails {
+        dict for {v ro} $full {
+            lassign $ro rl out
+            if {$p in $rl} continue
+            foreach o {Y Y_N} {
+                if {[dict get $out $o] ne "1"} continue
+                # with p lingering high: does p alone plus the others pull o?
+                foreach r2 $tab {
+                    lassign $r2 v2 rl2 out2
+                    if {[llength $rl2] == [llength $pairs] && $p in $rl2 && [dict get $out2 $o] eq "0"} {
+                        # p's pair replaced: the rails of rl2 other than p must be in rl
+                        set ok 1
+                        foreach x $rl2 { if {$x ne $p && $x ni $rl} { set ok 0 } }
+                        if {$ok && ![dict exists $cases $p]} { dict set cases $p [list $rl $o [expr {$o eq "Y" ? "Y_N" : "Y"}]] }
+                    }
+                }
+            }
+        }
+    }
+    if {$cases eq ""} { return {} }
+    # bisection, all rails in one deck per step: offset lo must pass, hi fail
+    set lo {}; set hi {}
+    dict for {p cs} $cases { dict set lo $p -2.0; dict set hi $p 4.0 }
+    set g [setup_try $cell $corner $dir/ends $cases [concat [dict values $lo] [dict values $hi]] $tr $cl]
+    set np [dict size $cases]
+    set i 0
+    set res {}
+    dict for {p cs} $cases {
+        if {![lindex $g $i]} { shd::die "$cell $corner: the output is wrong even when rail $p falls 2 ns before the evaluate edge (see $dir/ends)" }
+        if {[lindex $g [expr {$i+$np}]]} { dict set res $p [expr {-[dict get $hi $p]}] ; dict unset cases $p }
+        incr i
+    }
+    for {set it 0} {$it < 8 && [dict size $cases]} {incr it} {
+        set mids {}
+        dict for {p cs} $cases { lappend mids [expr {([dict get $lo $p]+[dict get $hi $p])/2.0}] }
+        set g [setup_try $cell $corner $dir/bisect$it $cases $mids $tr $cl]
+        set i 0
+        dict for {p cs} $cases {
+            if {[lindex $g $i]} { dict set lo $p [lindex $mids $i] } else { dict set hi $p [lindex $mids $i] }
+            incr i
+        }
+    }
+    # setup = how long before the evaluate edge the rail must have fallen
+    # (the last passing offset, rounded to the bisection's 23 ps)
+    dict for {p cs} $cases { dict set res $p [format %.4f [expr {-[dict get $lo $p]}]] }
+    return $res
+}
+
+# One deck: for each offset (cases repeated in order, so 2N offsets run each
+# case twice), the lingering rail's 50 % fall at EVAL's 50 % + offset.
+# Returns a list of 1 (correct evaluation) / 0.
+proc char::setup_try {cell corner dir cases offs tr cl} {
+    variable Rm; variable W
+    set vdd [dict get [sim::corner $corner] vdd]
+    set fam [sim::family $cell]
+    set ctl [expr {$fam eq "tdpl" ? {PRE_N EVAL DIS} : {CLK}}]
+    set rails {}; foreach q [sim::pairs $cell] { lappend rails $q ${q}_N }
+    set deck [corner_header $cell $corner]
+    set meas {}; set names {}
+    set c0 1.0
+    set te [expr {$c0 + $W + $Rm + 0.5}]
+    set tl [expr {$te + $Rm + 1.0}]
+    set td [expr {$tl + $W}]
+    set keys [dict keys $cases]
+    set k 0
+    set want {}
+    foreach off $offs {
+        set p [lindex $keys [expr {$k % [llength $keys]}]]
+        lassign [dict get $cases $p] rl o other
+        # ramps centred (50 %) on their times: EVAL/CLK at te, p at te+off
+        set steps {}
+        if {$fam eq "tdpl"} {
+            dict set steps PRE_N [list $c0 0 [expr {$c0+$W}] $vdd]
+            dict set steps EVAL [list [expr {$te-$tr/2}] $vdd]
+            dict set steps DIS [list $td $vdd]
+        } else {
+            dict set steps CLK [list $c0 0 [expr {$te-$tr/2}] $vdd]
+        }
+        foreach r $rails {
+            set st {}
+            if {$r eq $p} { set st [list [expr {$te+$off-$tr/2}] 0] }
+            if {$r in $rl} { lappend st $tl $vdd }
+            dict set steps $r $st
+        }
+        lappend deck "VDD$k vdd$k 0 $vdd"
+        set map [dict create VDD vdd$k VSS 0 Y y$k Y_N yn$k]
+        foreach q [concat $ctl $rails] {
+            set n [string tolower $q]$k
+            set st [expr {$q eq $p || $q in {PRE_N CLK} ? $vdd : 0}]
+            lappend deck "V$n $n 0 [pwl $st [dict get $steps $q] $tr]"
+            dict set map $q $n
+        }
+        lappend deck [sim::inst D$k [sim::pex $cell] $map] "CLY$k y$k 0 ${cl}p" "CLYN$k yn$k 0 ${cl}p"
+        set node [dict create Y y$k Y_N yn$k]
+        lappend meas "meas tran m${k}_keep find v([dict get $node $o]) at=[expr {$td-0.5}]n"
+        lappend meas "meas tran m${k}_fall find v([dict get $node $other]) at=[expr {$td-0.5}]n"
+        lappend names m${k}_keep m${k}_fall
+        incr k
+    }
+    lappend deck ".options method=trap trtol=1" ".tran 2p [format %.3f [expr {$td+1}]]n 0 20p" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    set m [run $dir $deck $names]
+    set out {}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend out [expr {[dict get $m m${i}_keep] > 0.8*$vdd && [dict get $m m${i}_fall] < 0.2*$vdd}]
+    }
+    return $out
+}

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# merge.tcl -- the library LEF from per-cell LEFs Magic writes
+# (build/views/cells/<c>.lef, scripts/lef/cell_lef.tcl: pins with every
+# Metal1/Metal2 shape connected to them).
+# Usage: tclsh merge.tcl OUT.lef CELL...
+#
+# The library LEF defines the kit's row site (CoreSite, 0.48 x 3.78, SYMMETRY
+# Y, same figures as the kit's sg13g2_stdcell.lef) so a tool needs only the
+# kit's tech LEF and this file.  Each macro is copied as Magic wrote it, after
+# checks that fail loudly: the CLASS matches the cell's role (shd_tap CORE
+# WELLTAP, shd_fill_* CORE SPACER, the rest CORE), SITE CoreSite, SYMMETRY
+# X Y, height 3.78 and width a multiple of 0.48, every pin of the cell's
+# hand-written schematic present with a shape, VDD/VSS USE POWER/GROUND with
+# SHAPE ABUTMENT and signal pins on their Metal1 shapes.  No date, no path:
+# the output depends only on the cells.
+source [file join [file dirname [info script]] .. lib common.tcl]
+set out [lindex $argv 0]
+set cells [lsort [lrange $argv 1 end]]
+if {$out eq "" || $cells eq ""} { shd::die "usage: merge.tcl OUT.lef CELL..." }
+
+proc expect_class {c} {
+    if {$c eq "shd_tap"} { return "CORE WELLTAP" }
+    if {[string match shd_fill_* $c]} { return "CORE SPACER" }
+    return "CORE"
+}
+proc near {a b} { expr {abs($a-$b) < 1e-6} }
+
+set body ""
+foreach c $cells {
+    set f [shd::builddir views cells $c.lef]
+    set txt [shd::slurp $f]
+    if {![regexp "(?w)^MACRO $c\$.*?^END $c\$" $txt macro]} { shd::die "$f: no MACRO $c ... END $c" }
+    # GatPoly is no routing layer: Magic's GatPoly pin shapes go to OBS
+    set poly {}
+    set lines {}
+    set inpin 0; set skip 0
+    foreach line [split $macro \n] {
+        if {[regexp {^  PIN } $line]} { set inpin 1 }
+        if {[regexp {^  END } $line]} { set inpin 0 }
+        if {$inpin && [regexp {^\s+LAYER (\S+) ;} $line -> l]} { set skip [expr {$l eq "GatPoly"}] ; if {$skip} continue }
+        if {$inpin && [regexp {^\s+END$} $line]} { set skip 0 }
+        if {$skip} { lappend poly $line; continue }
+        lappend lines $line
+    }
+    set macro [join $lines \n]
+    if {$poly ne ""} {
+        set add "      LAYER GatPoly ;\n[join $poly \n]\n"
+        if {[regexp {(?n)^  OBS$} $macro]} {
+            regsub {(?n)^  OBS\n} $macro "  OBS\n$add" macro
+        } else {
+            regsub "(?n)^END $c\$" $macro "  OBS\n${add}  END\nEND $c" macro
+        }
+    }
+    # --- checks ---------------------------------------------------------
+    if {![regexp {(?n)^\s*CLASS ([^;]+?) ;} $macro -> cls] || $cls ne [expect_class $c]} {
+        shd::die "$f: CLASS '[expr {[info exists cls] ? $cls : {}}]', expected '[expect_class $c]' (set LEFclass in cells/$c/$c.tcl)"
+    }
+    if {![regexp {(?n)^\s*SITE CoreSite ;} $macro]} { shd::die "$f: not on SITE CoreSite" }
+    if {![regexp {(?n)^\s*SYMMETRY X Y ;} $macro]} { shd::die "$f: SYMMETRY is not X Y" }
+    if {![regexp {(?n)^\s*ORIGIN 0\.000 0\.000 ;} $macro]} { shd::die "$f: ORIGIN is not 0 0" }
+    if {![regexp {(?n)^\s*SIZE (\S+) BY (\S+) ;} $macro -> w h]} { shd::die "$f: no SIZE" }
+    if {![near $h 3.78]} { shd::die "$f: height $h, expected 3.78 (CoreSite)" }
+    set n [expr {round($w/0.48)}]
+    if {$n < 1 || ![near $w [expr {$n*0.48}]]} { shd::die "$f: width $w is not a multiple of 0.48" }
+    set pins {}
+    foreach {all p pb} [regexp -all -inline {(?w)^  PIN (\S+)\n(.*?)^  END \1$} $macro] {
+        dict set pins $p $pb
+    }
+    set want [shd::cdlpins $c]
+    foreach p $want {
+        if {![dict exists $pins $p]} { shd::die "$f: pin $p of cells/$c/$c.cdl has no LEF PIN (no labelled port shape?)" }
+        set pb [dict get $pins $p]
+        if {![regexp {RECT} $pb]} { shd::die "$f: pin $p has no shape" }
+        switch -- $p {
+            VDD - VSS {
+                set use [expr {$p eq "VDD" ? "POWER" : "GROUND"}]
+                if {![regexp "USE $use ;" $pb]} { shd::die "$f: pin $p is not USE $use" }
+                if {![regexp {SHAPE ABUTMENT ;} $pb]} { shd::die "$f: pin $p has no SHAPE ABUTMENT" }
+                # the rail spans the full width, centred on its edge
+                set y [expr {$p eq "VDD" ? 3.78 : 0.0}]
+                set ok 0
+                foreach {- x1 y1 x2 y2} [regexp -all -inline {RECT (\S+) (\S+) (\S+) (\S+) ;} $pb] {
+                    if {[near $x1 0] && [near $x2 $w] && [near $y1 [expr {$y-0.22}]] && [near $y2 [expr {$y+0.22}]]} { set ok 1 }
+                }
+                if {!$ok} { shd::die "$f: rail $p is not the 0.44 Metal1 rail over the full width" }
+            }
+            default {
+                # phase controls may be USE CLOCK (Magic writes the port's use)
+                set uses [expr {$p in {PRE_N EVAL DIS CLK CK} ? {SIGNAL CLOCK} : {SIGNAL}}]
+                if {![regexp {USE (\S+) ;} $pb -> use] || $use ni $uses} { shd::die "$f: pin $p is USE [expr {[info exists use] ? $use : {?}}], expected [join $uses { or }]" }
+                if {![regexp {LAYER Metal1 ;} $pb]} { shd::die "$f: pin $p has no Metal1 shape" }
+                if {[regexp {LAYER GatPoly} $pb]} { shd::die "$f: pin $p kept a GatPoly shape" }
+            }
+        }
+    }
+    foreach p [dict keys $pins] {
+        if {$p ni $want} { shd::die "$f: LEF pin $p is not a pin of cells/$c/$c.cdl" }
+    }
+    append body "$macro\n\n"
+}
+
+set hdr "# shadrail.lef -- Shadrail cell library (TDPL/SABL dual-rail pre-charge logic), IHP SG13G2.
+# Generated by scripts/lef/merge.tcl from the Magic views of cells/*/*.mag; do not edit.
+# Read after the kit's sg13g2_tech.lef.  Defines the kit's row site CoreSite.
+VERSION 5.7 ;
+BUSBITCHARS \"\[\]\" ;
+DIVIDERCHAR \"/\" ;
+
+SITE CoreSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+"
+shd::spit $out "$hdr${body}END LIBRARY\n"
+puts "lef  [llength $cells] cells -> $out"

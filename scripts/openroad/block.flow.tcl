@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# block.flow.tcl -- the routed test block, step by step, from tclsh.
+# Usage: tclsh block.flow.tcl STEP CELL...
+#   netlist  tests/cases/block_gen.tcl -> build/block/shd_block.v, .sdc
+#   route    OpenROAD (scripts/openroad/block.tcl) -> DEF, CDL, stats, SPEF
+#   gds      DEF + our cell GDS -> build/block/shd_block.gds (+ _flat.gds)
+#   drc      kit run_drc.py --no_density -> build/block/drc.txt
+#   lvs      kit KLayout LVS (deep) against write_cdl + our cell CDLs
+#            -> build/block/lvs.txt (status, outcome, error count)
+#   sta      OpenSTA alone: both Liberty files, the routed netlist, SPEF per
+#            corner -> build/block/sta.txt (warnings about our cells, slack)
+# Every step appends "<step> <seconds>" to build/block/times.txt.
+source [file join [file dirname [info script]] .. lib common.tcl]
+set step [lindex $argv 0]
+set cells [lsort [lrange $argv 1 end]]
+set b [shd::builddir block]
+file mkdir $b
+set kit [shd::kit]
+set M [file join $shd::root scripts]
+# the views just regenerated (build/views), which make test compares with
+# the committed lef/ and lib/
+set lef [shd::builddir views shadrail.lef]
+set libs [list [shd::builddir views shadrail_typ_1p20V_25C.lib] [shd::builddir views shadrail_slow_1p08V_125C.lib]]
+set techlef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+global env
+if {![info exists env(FLOW_HOME)]} { shd::die "FLOW_HOME is not set (OpenROAD-flow-scripts: the IHP platform's layer map and RC rules)" }
+set t0 [clock milliseconds]
+proc logtime {name} {
+    set dt [expr {([clock milliseconds]-$::t0)/1000.0}]
+    set f [file join $::b times.txt]
+    set d {}
+    if {[file exists $f]} { foreach {k v} [shd::slurp $f] { dict set d $k $v } }
+    dict set d $name $dt
+    set t ""
+    dict for {k v} $d { append t "$k $v\n" }
+    shd::spit $f $t
+}
+proc cdls {cells} { lmap c $cells { file join [shd::celldir $c] $c.cdl } }
+
+switch -- $step {
+    netlist {
+        shd::run [file join $b netlist.log] tclsh [file join $shd::root tests cases block_gen.tcl] $b {*}$cells
+    }
+    route {
+        set env(BLK_DIR) $b
+        set env(BLK_LEF) $lef
+        set env(BLK_V) [file join $b shd_block.v]
+        set env(BLK_SDC) [file join $b shd_block.sdc]
+        set env(BLK_LIBS) $libs
+        set env(BLK_CDLS) [cdls $cells]
+        file delete -force [file join $b stats.txt]
+        shd::run [file join $b route.log] openroad -exit -no_init [file join $M openroad block.tcl]
+        if {![file exists [file join $b stats.txt]]} { shd::die "OpenROAD wrote no stats, see [file join $b route.log]" }
+        # OpenROAD's step times go into times.txt next to ours
+        foreach line [split [shd::slurp [file join $b steps.txt]] \n] {
+            if {[llength $line] == 2} { set ::t0 [expr {[clock milliseconds] - int([lindex $line 1]*1000)}]; logtime "or_[lindex $line 0]" }
+        }
+        return
+    }
+    gds {
+        set gds [lmap c $cells { shd::builddir cells $c $c.gds }]
+        shd::run [file join $b gds.log] [shd::kitpy] [file join $M klayout block_gds.py] \
+            [file join $b shd_block.gds] shd_block [file join $b shd_block.def] \
+            [file join $env(FLOW_HOME) platforms ihp-sg13g2 sg13g2.map] $techlef $lef {*}$gds
+    }
+    drc {
+        set dir [file join $b drc]
+        file delete -force $dir
+        shd::run_any [file join $b drc.log] [shd::kitpy] [file join $kit libs.tech klayout tech drc run_drc.py] \
+            --path=[file join $b shd_block.gds] --topcell=shd_block --run_dir=$dir --no_density
+        set dbs [glob -nocomplain -directory $dir *.lyrdb]
+        if {$dbs eq ""} { shd::die "$dir: run_drc.py wrote no report (see [file join $b drc.log])" }
+        shd::spit [file join $b drc.txt] "context routed block shd_block\n[exec [shd::kitpy] [file join $M klayout lyrdb_count.py] {*}$dbs]\n"
+    }
+    lvs {
+        # schematic: our cell CDLs, then the block as OpenROAD wrote it
+        set t ""
+        foreach f [cdls $cells] { append t [shd::slurp $f] "\n" }
+        append t [shd::slurp [file join $b shd_block.cdl]]
+        set cdl [file join $b lvs.cdl]
+        shd::spit $cdl $t
+        set dir [file join $b lvs]
+        file delete -force $dir
+        set log [file join $b lvs.log]
+        shd::run_any $log [shd::kitpy] [file join $kit libs.tech klayout tech lvs run_lvs.py] \
+            --layout=[file join $b shd_block_flat.gds] --netlist=$cdl --topcell=shd_block \
+            --run_dir=$dir --run_mode=deep
+        set txt [shd::slurp $log]
+        set st ?; set oc ?; set er ?
+        regexp {\|\s*Status\s*\|\s*(\S+)} $txt -> st
+        regexp {\|\s*Outcome\s*\|\s*([^|]*?)\s*\|} $txt -> oc
+        regexp {\|\s*Errors\s*\|\s*(\d+)} $txt -> er
+        set v [expr {$st eq "PASS" && $er eq "0" && [string match "*PASS*" $oc] ? "PASS" : "FAIL"}]
+        shd::spit [file join $b lvs.txt] "klayout $v status=$st errors=$er outcome=$oc\n"
+    }
+    sta {
+        # OpenSTA alone, both corners, on the routed netlist with the
+        # extracted parasitics; any warning that names one of our cells or
+        # their pins fails the check (read by tests/views_verdict.tcl)
+        set tcl [file join $b sta.tcl]
+        set s "define_corners typ slow\n"
+        append s "read_liberty -corner typ [lindex $libs 0]\nread_liberty -corner slow [lindex $libs 1]\n"
+        append s "read_verilog [file join $b shd_block_routed.v]\nlink_design shd_block\n"
+        # one wire extraction (OpenRCX, the platform's rules) for both corners
+        set sp [file join $b shd_block.spef]
+        if {![file exists $sp]} { shd::die "$sp: no parasitics from the route step" }
+        foreach c {typ slow} { append s "read_spef -corner $c $sp\n" }
+        append s "read_sdc [file join $b shd_block.sdc]\n"
+        append s "report_checks -path_delay max -corner typ -format full_clock_expanded\n"
+        append s "report_checks -path_delay max -corner slow -format full_clock_expanded\n"
+        append s "report_checks -path_delay min -corner slow\n"
+        append s {puts "slack typ [format %.4f [worst_slack -max -corner typ]] slow [format %.4f [worst_slack -max -corner slow]]"} \n
+        append s {puts "hold typ [format %.4f [worst_slack -min -corner typ]] slow [format %.4f [worst_slack -min -corner slow]]"} \n
+        append s "report_check_types -violators\nexit\n"
+        shd::spit $tcl $s
+        set log [file join $b sta.log]
+        shd::run_any $log sta -no_init -no_splash -exit $tcl
+        set txt [shd::slurp $log]
+        set warn {}
+        foreach line [split $txt \n] {
+            if {[regexp {^(Warning|Error)} $line]} { lappend warn $line }
+        }
+        set sl ""; set ho ""
+        regexp -line {^slack typ (\S+) slow (\S+)} $txt -> st ss
+        regexp -line {^hold typ (\S+) slow (\S+)} $txt -> ht hs
+        set r "warnings [llength $warn]\n"
+        foreach w $warn { append r "warning $w\n" }
+        if {[info exists st]} { append r "setup typ $st slow $ss\n" } else { append r "setup none\n" }
+        if {[info exists ht]} { append r "hold typ $ht slow $hs\n" }
+        set paths [regexp -all {slack \((MET|VIOLATED)\)} $txt]
+        append r "paths $paths\n"
+        shd::spit [file join $b sta.txt] $r
+    }
+    default { shd::die "block.flow.tcl: unknown step '$step'" }
+}
+logtime $step

@@ -1,0 +1,191 @@
+# block.tcl -- place and route the Shadrail test block with plain OpenROAD
+# (no ORFS: nothing is inserted, buffered or removed but the taps and fillers
+# this script adds).
+# Run: openroad -exit -no_init scripts/openroad/block.tcl
+# Environment:
+#   BLK_DIR   output folder (build/block)
+#   BLK_LEF   our library LEF (defines CoreSite)
+#   BLK_V     gate-level Verilog of shd_block, BLK_SDC its constraints
+#   BLK_LIBS  "typ.lib slow.lib" (timing corners typ and slow)
+#   BLK_CDLS  our cell schematics, for write_cdl
+# Writes BLK_DIR/shd_block.def, .cdl, _routed.v, shd_block_<corner>.spef, drt.rpt,
+# steps.txt (step name, seconds), stats.txt (area, utilisation, wirelength,
+# routing DRC count, worst slack per corner).
+set t_all [clock milliseconds]
+proc step {name script} {
+    set t0 [clock milliseconds]
+    uplevel 1 $script
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    lappend ::steps $name $dt
+    puts "block: $name [format %.1f $dt] s"
+}
+set steps {}
+set dir $env(BLK_DIR)
+file mkdir $dir
+set kit $env(PDK_ROOT)/ihp-sg13g2
+set techlef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set rcx $env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+set fails {}
+
+# --- latch-up: LU.a/LU.b allow 20 um from N+/P+ Activ to a tie.  Taps at a
+# row pitch of TAP_PITCH put every point of a row within TAP_PITCH/2 of a tap
+# (plus the tap's own width), well inside 20 um; rows start and end on a tap.
+set TAP_PITCH 20.0
+
+step read {
+    read_lef $techlef
+    read_lef $env(BLK_LEF)
+    set timing [expr {[info exists env(BLK_LIBS)] && $env(BLK_LIBS) ne ""}]
+    if {$timing} {
+        define_corners typ slow
+        lassign $env(BLK_LIBS) ltyp lslow
+        read_liberty -corner typ $ltyp
+        read_liberty -corner slow $lslow
+    }
+    read_verilog $env(BLK_V)
+    link_design shd_block
+    if {$timing} { read_sdc $env(BLK_SDC) }
+    if {$timing} { source $env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl }
+}
+
+step floorplan {
+    # square core sized for 35% utilisation of the logic cells, at least
+    # 40 um a side (room for taps, fill and a PDN of a few straps); 10 um
+    # around it for the ring and the pins
+    set a 0.0
+    set u [[ord::get_db_block] getDbUnitsPerMicron]
+    foreach inst [[ord::get_db_block] getInsts] {
+        set m [$inst getMaster]
+        set a [expr {$a + [$m getWidth]*[$m getHeight]/double($u*$u)}]
+    }
+    set side [expr {max(40.0, sqrt($a/0.35))}]
+    set w [expr {ceil($side/0.48)*0.48}]
+    set h [expr {ceil($side/3.78)*3.78}]
+    set x0 10.08; set y0 11.34
+    initialize_floorplan -site CoreSite \
+        -die_area [list 0 0 [expr {$x0*2+$w}] [expr {$y0*2+$h}]] \
+        -core_area [list $x0 $y0 [expr {$x0+$w}] [expr {$y0+$h}]]
+    make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    make_tracks Metal4 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    make_tracks Metal5 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 1.0
+}
+
+step tapcell {
+    tapcell -tapcell_master shd_tap -endcap_master shd_tap -distance [expr {$TAP_PITCH/2}]
+}
+
+step pdn {
+    add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+    global_connect
+    set_voltage_domain -power VDD -ground VSS
+    define_pdn_grid -name core -pins {Metal5}
+    add_pdn_ring -grid core -layers {Metal4 Metal5} -widths {1.2} -spacings {0.6} -core_offsets {1.5}
+    add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins -extend_to_core_ring
+    add_pdn_stripe -grid core -layer Metal4 -width 0.8 -pitch 12.0 -offset 4.0 -extend_to_core_ring
+    add_pdn_connect -grid core -layers {Metal1 Metal4}
+    add_pdn_connect -grid core -layers {Metal4 Metal5}
+    pdngen
+}
+
+step place {
+    set_routing_layers -signal Metal2-Metal5
+    global_placement -density 0.5 -skip_initial_place
+    detailed_placement
+    check_placement -verbose
+}
+
+step global_route {
+    global_route -allow_congestion -verbose
+}
+
+step detailed_route {
+    detailed_route -output_drc $dir/drt.rpt -verbose 0 -droute_end_iter 64
+}
+
+step fill {
+    filler_placement {shd_fill_8 shd_fill_4 shd_fill_2 shd_fill_1}
+    global_connect
+    check_placement
+}
+
+step write {
+    write_def $dir/shd_block.def
+    write_verilog $dir/shd_block_routed.v
+    write_verilog -include_pwr_gnd $dir/shd_block_pg.v
+    write_cdl -masters $env(BLK_CDLS) -include_fillers $dir/shd_block.cdl
+}
+
+set slack {typ {setup - hold -} slow {setup - hold -}}
+set par none
+if {$timing} { step timing {
+    set slack {}
+    if {[catch {extract_parasitics -ext_model_file $rcx} err]} {
+        puts "block: extract_parasitics failed ($err); estimating from the routes"
+        estimate_parasitics -global_routing
+        set par estimated
+    } else {
+        set par extracted
+        write_spef $dir/shd_block.spef
+    }
+    foreach c {typ slow} {
+        dict set slack $c setup [format %.3f [worst_slack -max -corner $c]]
+        dict set slack $c hold [format %.3f [worst_slack -min -corner $c]]
+    }
+    report_checks -path_delay max -corner slow > $dir/timing_slow.rpt
+    report_checks -path_delay max -corner typ > $dir/timing_typ.rpt
+} }
+
+# --- figures -------------------------------------------------------------
+set block [ord::get_db_block]
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set dbu [$block getDbUnitsPerMicron]
+set dw [expr {([$die xMax]-[$die xMin])/double($dbu)}]
+set dh [expr {([$die yMax]-[$die yMin])/double($dbu)}]
+set cw [expr {([$core xMax]-[$core xMin])/double($dbu)}]
+set ch [expr {([$core yMax]-[$core yMin])/double($dbu)}]
+set area(logic) 0; set area(tap) 0; set area(fill) 0
+set count {}
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set a [expr {[$m getWidth]*[$m getHeight]/double($dbu*$dbu)}]
+    set mn [$m getName]
+    dict incr count $mn
+    if {$mn eq "shd_tap"} { set k tap } elseif {[string match shd_fill_* $mn]} { set k fill } else { set k logic }
+    set area($k) [expr {$area($k)+$a}]
+}
+# signal wirelength of the detailed routes, summed over the layers
+tee -quiet -file $dir/wirelength.rpt {report_wire_length -net * -detailed_route -summary}
+set wl 0
+set fh [open $dir/wirelength.rpt]
+foreach line [split [read $fh] \n] {
+    if {[regexp {^\s*(Metal\d|TopMetal\d)\s+([0-9.]+)um} $line -> l v]} { set wl [expr {$wl+$v}] }
+}
+close $fh
+set drc 0
+if {[file exists $dir/drt.rpt]} {
+    set fh [open $dir/drt.rpt]; set t [read $fh]; close $fh
+    set drc [regexp -all -line {^\s*violation type:} $t]
+}
+set fh [open $dir/stats.txt w]
+puts $fh "die $dw $dh"
+puts $fh "core $cw $ch"
+puts $fh "area_logic $area(logic)"
+puts $fh "area_tap $area(tap)"
+puts $fh "area_fill $area(fill)"
+puts $fh "util [expr {($area(logic)+$area(tap))/($cw*$ch)}]"
+puts $fh "wirelength $wl"
+puts $fh "route_drc $drc"
+puts $fh "parasitics $par"
+foreach c {typ slow} { puts $fh "slack_$c [dict get $slack $c setup] [dict get $slack $c hold]" }
+puts $fh "masters [lsort -stride 2 -index 0 $count]"
+close $fh
+set fh [open $dir/steps.txt w]
+foreach {n t} $steps { puts $fh "$n $t" }
+puts $fh "total [expr {([clock milliseconds]-$t_all)/1000.0}]"
+close $fh
+puts "block: done, $drc routing DRC violation(s)"

@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# block_report.tcl -- reports/block.md from build/block/ and build/char/.
+# Usage: tclsh block_report.tcl OUT.md CELL...
+# Holds the step run times of the last build (they change run to run; the
+# committed LEF/Liberty do not depend on this file).
+source [file join [file dirname [info script]] .. lib common.tcl]
+set out [lindex $argv 0]
+set cells [lsort [lrange $argv 1 end]]
+set b [shd::builddir block]
+proc kv {f} {
+    set d {}
+    if {![file exists $f]} { return $d }
+    foreach line [split [shd::slurp $f] \n] {
+        if {[llength $line] >= 2} { dict set d [lindex $line 0] [lrange $line 1 end] }
+    }
+    return $d
+}
+set st [kv [file join $b stats.txt]]
+set tm [kv [file join $b times.txt]]
+set sta [kv [file join $b sta.txt]]
+proc get {d k {i 0}} { expr {[dict exists $d $k] ? [lindex [dict get $d $k] $i] : "-"} }
+set t "# Routed test block (shd_block)\n\n"
+append t "Netlist: tests/cases/block_gen.tcl (every logic cell of the library at least once, domino chains\n"
+append t "joined by static inverters); plain OpenROAD (scripts/openroad/block.tcl): floorplan on CoreSite,\n"
+append t "shd_tap every 20 um in each row and at both row ends (LU.a/LU.b: 20 um to a tie), our own PDN\n"
+append t "(Metal1 followpins, Metal4 straps, Metal4/Metal5 ring, Metal5 pins), placement, global and\n"
+append t "detailed routing (Metal2-Metal5), shd_fill_* fillers. Nothing else is inserted.\n\n"
+append t "| figure | value |\n|---|---|\n"
+append t "| die | [format %.2f [get $st die 0]] x [format %.2f [get $st die 1]] um |\n"
+append t "| core | [format %.2f [get $st core 0]] x [format %.2f [get $st core 1]] um |\n"
+append t "| logic cell area | [format %.2f [get $st area_logic]] um2 |\n"
+append t "| tap cell area | [format %.2f [get $st area_tap]] um2 |\n"
+append t "| utilisation (logic + taps / core) | [format %.1f [expr {100*[get $st util]}]] % |\n"
+append t "| signal wirelength (detailed routes) | [format %.1f [get $st wirelength]] um |\n"
+append t "| routing DRC violations (TritonRoute) | [get $st route_drc] |\n"
+set masters [expr {[dict exists $st masters] ? [dict get $st masters] : {}}]
+append t "| instances per master | [join [lmap {m n} $masters {format "%s %s" $m $n}] {, }] |\n"
+set missing [lmap c $cells {expr {[dict exists $masters $c] ? [continue] : $c}}]
+append t "| library cells not in the block | [expr {$missing eq "" ? "none" : [join $missing {, }]}] |\n"
+set d [shd::slurp [file join $b drc.txt]]
+regexp {total (\d+)} $d -> dt
+append t "| kit DRC (run_drc.py --no_density, merged GDS) | [expr {[info exists dt] ? ($dt == 0 ? "clean, 0 errors" : "FAIL, $dt errors") : "not run"}] |\n"
+set l [expr {[file exists [file join $b lvs.txt]] ? [string trim [shd::slurp [file join $b lvs.txt]]] : "not run"}]
+append t "| kit KLayout LVS (deep, write_cdl + cell CDLs) | $l |\n"
+append t "| OpenSTA warnings about our cells | [get $sta warnings] |\n"
+append t "| worst setup slack typ / slow (OpenSTA, extracted RC) | [get $sta setup 1] / [get $sta setup 3] ns |\n"
+append t "| worst hold slack typ / slow | [get $sta hold 1] / [get $sta hold 3] ns |\n\n"
+append t "Clocks (tests/cases SDC): pre_n, eval, dis at 9 ns with the bench's phase times, clk for SABL.\n\n"
+append t "## Run time of each step (last build, seconds)\n\n| step | s |\n|---|---|\n"
+dict for {k v} $tm { append t "| $k | $v |\n" }
+set tc 0.0; set nc 0
+foreach f [glob -nocomplain [shd::builddir char * *.res]] {
+    set r [string trim [shd::slurp $f]]
+    if {[dict exists $r seconds]} { set tc [expr {$tc+[dict get $r seconds]}]; incr nc }
+}
+append t "| characterisation ($nc cell-corners, summed) | [format %.1f $tc] |\n"
+shd::spit $out $t
+puts "report $out"

@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# block_gen.tcl -- the test block: a gate-level Verilog netlist that uses every
+# logic cell of the library at least once (tap and fill cells are added by the
+# place-and-route script), and its SDC.
+# Usage: tclsh block_gen.tcl OUTDIR CELL...
+# Writes OUTDIR/shd_block.v and OUTDIR/shd_block.sdc.
+#
+# The netlist follows the cells found, so a new cell needs no edit here.  Pin
+# roles come from each cell's hand-written schematic (.SUBCKT order, PININFO
+# directions):
+#   PRE_N EVAL DIS      TDPL phase controls -> block ports pre_n, eval, dis
+#   CLK                 SABL clock          -> block port clk
+#   X / X_N             a data input pair; Y/Y_N or Q/Q_N an output pair
+# Each family (TDPL, SABL) is one domino chain: the first input pair of stage
+# k+1 is stage k's output pair through two static inverters (A = inv(Y_N),
+# A_N = inv(Y), as DEVELOPERS.md says), further input pairs come from block
+# ports.  A flip-flop (outputs Q/Q_N) closes the TDPL chain.  The static
+# inverters are taken in turn from every static cell of the library.  Any
+# other pin becomes a block port named <instance>_<pin>.
+source [file join [file dirname [info script]] .. .. scripts lib common.tcl]
+set outdir [lindex $argv 0]
+set cells [lsort [lrange $argv 1 end]]
+if {$outdir eq ""} { shd::die "usage: block_gen.tcl OUTDIR CELL..." }
+
+proc pininfo {c} {
+    set cdl [file join [shd::celldir $c] $c.cdl]
+    set d {}
+    foreach line [split [shd::slurp $cdl] \n] {
+        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> l]} {
+            foreach pd $l { lassign [split $pd :] p dir; dict set d $p $dir }
+        }
+    }
+    foreach p [shd::cdlpins $c] {
+        if {![dict exists $d $p]} { shd::die "$cdl: pin $p has no *.PININFO direction" }
+    }
+    return $d
+}
+
+set static {}; set dual {tdpl {} sabl {}}; set seq {}; set other {}
+foreach c $cells {
+    if {$c eq "shd_tap" || [string match shd_fill_* $c]} continue
+    set pins [shd::cdlpins $c]
+    if {[string match shd_inv_* $c]} { lappend static $c; continue }
+    set fam [expr {[string match shd_tdpl_* $c] ? "tdpl" : ([string match shd_sabl_* $c] ? "sabl" : "")}]
+    if {$fam ne "" && "Q" in $pins && "Q_N" in $pins} { lappend seq $c; continue }
+    if {$fam ne "" && "Y" in $pins && "Y_N" in $pins} { dict lappend dual $fam $c; continue }
+    lappend other $c
+}
+if {$static eq ""} { shd::die "no static inverter cell (shd_inv_*) to join domino stages" }
+
+set ports {}      ;# name -> input|output
+set wires {}
+set insts {}
+set n 0
+set sidx 0
+proc port {name dir} { dict set ::ports $name $dir; return $name }
+proc wire {name} { lappend ::wires $name; return $name }
+proc inst {cell conn} {
+    set name u[incr ::n]_[regsub {^shd_} $cell {}]
+    set cs {}
+    dict for {p net} $conn { lappend cs ".$p\($net\)" }
+    lappend ::insts "  $cell $name ([join $cs {, }]);"
+    return $name
+}
+proc sinv {in {out ""}} {
+    set c [lindex $::static [expr {$::sidx % [llength $::static]}]]
+    incr ::sidx
+    if {$out eq ""} { set out [wire s$::sidx] }
+    inst $c [dict create A $in Y $out]
+    return $out
+}
+# connection of one cell: controls, pairs (first from prev), outputs
+proc hook {c prev tag} {
+    set info [pininfo $c]
+    set conn {}
+    set first 1
+    set outs {}
+    set nextn [expr {$::n + 1}]
+    foreach p [shd::cdlpins $c] {
+        set dir [dict get $info $p]
+        if {$p in {VDD VSS}} continue
+        if {$p in {PRE_N EVAL DIS CLK} && $dir eq "I"} { dict set conn $p [port [string tolower $p] input]; continue }
+        if {[string match *_N $p] && [regsub {_N$} $p {}] in [dict keys $info]} continue
+        if {$dir eq "I" && "${p}_N" in [dict keys $info]} {
+            if {$first && $prev ne ""} {
+                lassign $prev y yn
+                dict set conn $p [sinv $yn]
+                dict set conn ${p}_N [sinv $y]
+            } else {
+                set b [string tolower "${tag}_u${nextn}_$p"]
+                dict set conn $p [port $b input]
+                dict set conn ${p}_N [port ${b}_n input]
+            }
+            set first 0
+            continue
+        }
+        if {$dir eq "O" && "${p}_N" in [dict keys $info]} {
+            set w [wire [string tolower "n${nextn}_$p"]]
+            dict set conn $p $w
+            dict set conn ${p}_N [wire ${w}_n]
+            lappend outs $w ${w}_n
+            continue
+        }
+        set d [expr {$dir eq "O" ? "output" : "input"}]
+        dict set conn $p [port [string tolower "u${nextn}_$p"] $d]
+    }
+    inst $c $conn
+    return $outs
+}
+foreach fam {tdpl sabl} {
+    set prev ""
+    foreach c [dict get $dual $fam] { set prev [hook $c $prev $fam] }
+    if {$fam eq "tdpl"} { foreach c $seq { set prev [hook $c $prev $fam] } }
+    if {$prev ne ""} {
+        # the chain ends in a static inverter pair driving the block's outputs
+        lassign $prev y yn
+        sinv $yn [port ${fam}_out output]
+        sinv $y [port ${fam}_out_n output]
+    }
+}
+foreach c [lrange $seq 0 end] { if {![string match shd_tdpl_* $c]} { hook $c "" seq } }
+foreach c $other { hook $c "" misc }
+# every static cell at least once
+while {$sidx < [llength $static]} {
+    sinv [port st_in$sidx input] [port st_out$sidx output]
+}
+set v "// shd_block -- test block of the Shadrail library, generated by tests/cases/block_gen.tcl.\n"
+append v "// Every logic cell at least once; taps and fillers are added by scripts/openroad/block.tcl.\n"
+append v "module shd_block ([join [dict keys $ports] {, }]);\n"
+dict for {p d} $ports { append v "  $d $p;\n" }
+foreach w [lsort -unique $wires] { append v "  wire $w;\n" }
+append v [join $insts \n] "\nendmodule\n"
+shd::spit [file join $outdir shd_block.v] $v
+
+# SDC: the TDPL phases as three clocks of one period with the bench's phase
+# times (DEVELOPERS.md "Phases"), the SABL clock, I/O timed against them.
+set T 9.0
+set s "# shd_block.sdc -- generated by tests/cases/block_gen.tcl\n"
+if {[dict exists $ports pre_n]} {
+    append s "create_clock -name pre_n -period $T -waveform {2.9 9.1} \[get_ports pre_n\]\n"
+}
+if {[dict exists $ports eval]} {
+    append s "create_clock -name eval -period $T -waveform {3.1 8.9} \[get_ports eval\]\n"
+}
+if {[dict exists $ports dis]} {
+    append s "create_clock -name dis -period $T -waveform {6.1 8.9} \[get_ports dis\]\n"
+}
+if {[dict exists $ports clk]} {
+    append s "create_clock -name clk -period $T -waveform {3.1 8.9} \[get_ports clk\]\n"
+}
+set ins {}; set outs {}
+dict for {p d} $ports {
+    if {$p in {pre_n eval dis clk}} continue
+    if {$d eq "input"} { lappend ins $p } else { lappend outs $p }
+}
+# data ports of the SABL chain are timed against clk, all others against eval
+foreach {d l} [list input $ins output $outs] {
+    foreach p $l {
+        set ref [expr {[string match sabl_* $p] && [dict exists $ports clk] ? "clk" : "eval"}]
+        if {![dict exists $ports $ref]} { set ref [expr {[dict exists $ports clk] ? "clk" : ""}] }
+        if {$ref eq ""} continue
+        append s "set_[expr {$d eq "input" ? "input" : "output"}]_delay 0.1 -clock $ref \[get_ports $p\]\n"
+    }
+}
+append s "set_load 0.005 \[all_outputs\]\nset_input_transition 0.1 \[all_inputs\]\n"
+shd::spit [file join $outdir shd_block.sdc] $s
+puts "block [llength $insts] statements -> [file join $outdir shd_block.v]"

@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# damage.tcl -- the view checks must catch damaged copies.
+# Usage: tclsh damage.tcl CELL...
+# Each damaged copy is made here by script, into build/tests/damage/ (or a
+# temporary folder outside the tree for the kit cell), and the check that
+# should catch it is run on it; build/tests/damage.txt gets one line each,
+# "<damage> caught <how>" or "<damage> MISSED <how>".
+#   lef_pin_moved   one signal pin RECT of a logic cell shifted by 0.48 um in
+#                   a copy of the regenerated LEF -> scripts/klayout/lef_pins.py
+#   lib_delay_half  every cell_rise/cell_fall value halved in a copy of the
+#                   regenerated typ Liberty -> tests/arc_check.tcl (10 % arc check)
+#   kit_cell_copy   the kit's sg13g2_inv_1, and sg13g2_nand2_1 mirrored, copied
+#                   into a temporary folder -> scripts/klayout/xor_kit.py
+source [file join [file dirname [info script]] .. scripts lib common.tcl]
+source [file join [file dirname [info script]] .. scripts sim simlib.tcl]
+source [file join [file dirname [info script]] .. scripts char charlib.tcl]
+set cells [lsort $argv]
+set d [shd::builddir tests damage]
+file delete -force $d
+file mkdir $d
+set R [file join $shd::root]
+set out ""
+set logic [lmap c $cells {expr {[char::kind $c] in {static dual} ? $c : [continue]}}]
+if {$logic eq ""} { shd::die "no logic cell to damage" }
+
+# --- LEF pin moved --------------------------------------------------------
+set c [lindex $logic 0]
+set lef [shd::slurp [shd::builddir views shadrail.lef]]
+set i [string first "MACRO $c\n" $lef]
+set j [string first "USE SIGNAL" $lef $i]
+if {$i < 0 || $j < 0} { shd::die "build/views/shadrail.lef: no signal pin in $c" }
+if {![regexp -start $j -indices {RECT (\S+) (\S+) (\S+) (\S+) ;} $lef m x1 y1 x2 y2]} { shd::die "no RECT after $c's signal pin" }
+set r [string range $lef {*}$m]
+regexp {RECT (\S+) (\S+) (\S+) (\S+) ;} $r -> a b e f
+set nr [format "RECT %.3f %s %.3f %s ;" [expr {$a+0.48}] $b [expr {$e+0.48}] $f]
+set bad [string replace $lef {*}$m $nr]
+shd::spit [file join $d shadrail_pin_moved.lef] $bad
+set gds [lmap x $cells {shd::builddir cells $x $x.gds}]
+set rc [catch {exec [shd::kitpy] [file join $R scripts klayout lef_pins.py] [file join $d shadrail_pin_moved.lef] [file join $d lefpins.txt] {*}$gds >& [file join $d lefpins.log]}]
+set hit [expr {$rc && [regexp "(?n)^$c FAIL pin" [shd::slurp [file join $d lefpins.txt]]]}]
+append out "lef_pin_moved [expr {$hit ? "caught" : "MISSED"}] ($c: '$r' -> '$nr'; lef_pins.py exit $rc)\n"
+
+# --- Liberty delay halved ---------------------------------------------------
+set lib [shd::slurp [shd::builddir views shadrail_typ_1p20V_25C.lib]]
+set new ""
+set halve 0
+foreach line [split $lib \n] {
+    if {[regexp {^\s+cell_(rise|fall) \(} $line]} { set halve 1 }
+    if {$halve && [regexp {^\s+\);} $line]} { set halve 0 }
+    if {$halve && [regexp {^\s+"} $line]} {
+        set line [regsub -all {[0-9.eE+-]+} $line {[format %.4g [expr {&/2.0}]]}]
+        set line [subst -nobackslashes -novariables $line]
+    }
+    append new $line \n
+}
+set dl [file join $d shadrail_typ_half.lib]
+shd::spit $dl [string range $new 0 end-1]
+set ao [file join $d arc_half.txt]
+shd::run [file join $d arc_half.log] tclsh [file join $R tests arc_check.tcl] typ $dl $ao {*}$logic
+set txt [shd::slurp $ao]
+set nf [regexp -all -line { FAIL( .*)?$} $txt]
+set np [regexp -all -line { PASS$} $txt]
+append out "lib_delay_half [expr {$nf == [llength $logic] && $np == 0 ? "caught" : "MISSED"}] (arc_check.tcl on the halved copy: $nf of [llength $logic] cells FAIL)\n"
+
+# --- kit cell copied --------------------------------------------------------
+set kitgds [file join [shd::kit] libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] shd_xor_[pid]]
+file delete -force $tmp
+file mkdir $tmp
+set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+for name, o, f in ((sys.argv[2], "R0", sys.argv[3]), (sys.argv[4], "MY", sys.argv[5])):
+    out = db.Layout(); out.dbu = ly.dbu
+    t = out.create_cell(name); t.copy_tree(ly.cell(name))
+    if o == "MY":
+        t.transform(db.Trans(2, True, 0, 0))
+    out.write(f)
+}
+shd::spit [file join $tmp copy.py] $py
+shd::run [file join $d kitcopy.log] [shd::kitpy] [file join $tmp copy.py] $kitgds \
+    sg13g2_inv_1 [file join $tmp sg13g2_inv_1.gds] sg13g2_nand2_1 [file join $tmp sg13g2_nand2_1.gds]
+set rc [catch {exec [shd::kitpy] [file join $R scripts klayout xor_kit.py] $kitgds [file join $d xor_kit.txt] \
+    [file join $tmp sg13g2_inv_1.gds] [file join $tmp sg13g2_nand2_1.gds] >& [file join $d xor_kit.log]}]
+set xt [shd::slurp [file join $d xor_kit.txt]]
+file delete -force $tmp
+set hit [expr {$rc && [regexp {sg13g2_inv_1 \S+ \S+ identical=sg13g2_inv_1/} $xt] && [regexp {sg13g2_nand2_1 \S+ \S+ identical=sg13g2_nand2_1/} $xt]}]
+append out "kit_cell_copy [expr {$hit ? "caught" : "MISSED"}] (xor_kit.py exit $rc: [string map {\n { ; }} [string trim $xt]])\n"
+
+shd::spit [shd::builddir tests damage.txt] $out
+puts -nonewline $out

@@ -6,10 +6,18 @@ verdict read from its final result.
 
 | cell | KLayout | netgen |
 |---|---|---|
-| shd_fill_1 | FAIL | FAIL |
-| shd_fill_2 | FAIL | FAIL |
-| shd_fill_4 | FAIL | FAIL |
-| shd_fill_8 | FAIL | FAIL |
+| shd_fill_1 | PASS | PASS |
+| shd_fill_2 | PASS | PASS |
+| shd_fill_4 | PASS | PASS |
+| shd_fill_8 | PASS | PASS |
 | shd_inv_x1 | PASS | PASS |
-| shd_tap | FAIL | FAIL |
+| shd_inv_x2 | PASS | PASS |
+| shd_sabl_and2_x1 | PASS | PASS |
+| shd_sabl_inv_x1 | PASS | PASS |
+| shd_sabl_xor2_x1 | PASS | PASS |
+| shd_tap | PASS | PASS |
+| shd_tdpl_and2_x1 | PASS | PASS |
+| shd_tdpl_dff_x1 | PASS | PASS |
 | shd_tdpl_inv_x1 | PASS | PASS |
+| shd_tdpl_phgen_x1 | PASS | PASS |
+| shd_tdpl_xor2_x1 | PASS | PASS |

@@ -63,10 +63,25 @@ endef
 SIMRES  := $(foreach c,$(SIMC),$(foreach k,$(CORNERS),build/sim/$(c)/$(k)_case.res)) \
            $(foreach c,$(DUAL),$(foreach k,$(CORNERS),$(foreach l,swap double,build/sim/$(c)/$(k)_$(l).res)))
 $(foreach c,$(SIMC),$(foreach k,$(CORNERS),$(foreach l,case swap double,$(eval $(call SIMRULE,$(c),$(k),$(l))))))
-sim: $(SIMRES)
+# the kit's static CMOS cells of the same functions, the baseline of
+# reports/energy.md (the list is sim::baseline in simlib.tcl): netlists read
+# from the kit at run time, case loads only, a few seconds each
+KITC    := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_and2_1 sg13g2_xor2_1
+KITREF  := $(wildcard $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/,spice/sg13g2_stdcell.spice cdl/sg13g2_stdcell.cdl verilog/sg13g2_stdcell.v))
+define KITRULE
+build/sim/$(1)/$(2)_case.res: $(KITREF) $(SIMDEPS)
+	@echo "sim  $(1) $(2) case (kit baseline)"; tclsh scripts/sim/bench.tcl $(1) $(2) case
+endef
+KITRES  := $(foreach c,$(KITC),$(foreach k,$(CORNERS),build/sim/$(c)/$(k)_case.res))
+$(foreach c,$(KITC),$(foreach k,$(CORNERS),$(eval $(call KITRULE,$(c),$(k)))))
+sim: $(SIMRES) $(KITRES)
 
 # --- reports (committed) ---------------------------------------------------
-reports: check-draw drc lvs sim reports/design.md
+# energy.md names the per-transition energy plots (gnuplot, not committed)
+PLOTS   := $(CORNERS:%=build/report/energy_%.png)
+build/report/energy_%.png: $(SIMRES) scripts/report/energy_plot.tcl scripts/sim/simlib.tcl
+	@echo "plot energy $*"; tclsh scripts/report/energy_plot.tcl $*
+reports: check-draw drc lvs sim reports/design.md $(PLOTS)
 	@tclsh scripts/report/reports.tcl $(CELLS)
 
 reports/design.md: build/sim/shd_tdpl_inv_x1/typ_case.res scripts/sim/study.tcl cells/shd_tdpl_inv_x1/shd_tdpl_inv_x1.cdl
@@ -79,7 +94,7 @@ reports/design.md: build/sim/shd_tdpl_inv_x1/typ_case.res scripts/sim/study.tcl 
 # sign-off and the view checks (asserted by tests/views_verdict.tcl).
 VW      := build/views
 VLIBS   := $(VW)/shadrail_typ_1p20V_25C.lib $(VW)/shadrail_slow_1p08V_125C.lib
-CHARDEP := scripts/char/char.tcl scripts/char/charlib.tcl scripts/sim/simlib.tcl
+CHARDEP := scripts/char/char.tcl scripts/char/charlib.tcl scripts/char/seqlib.tcl scripts/sim/simlib.tcl
 BLK     := build/block
 BLKFLOW := tclsh scripts/openroad/block.flow.tcl
 VTESTS  := build/tests/lefpins.txt build/tests/xor.txt build/tests/arc_typ.txt \
@@ -90,10 +105,10 @@ all: libviews
 $(VW)/cells/%.lef: cells/$$*/$$*.mag scripts/lef/cell_lef.tcl
 	@mkdir -p $(VW)/cells; CELL=$* MAG=$< OUT=$@ magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	   scripts/lef/cell_lef.tcl > $(VW)/cells/$*.log 2>&1 || { echo "error: Magic LEF of $*, see $(VW)/cells/$*.log"; exit 1; }
-$(VW)/shadrail.lef: $(CELLS:%=$(VW)/cells/%.lef) scripts/lef/merge.tcl
+$(VW)/shadrail.lef: $(CELLS:%=$(VW)/cells/%.lef) $(CELLS:%=$(B)/%/views.ok) scripts/lef/merge.tcl scripts/lef/cuts.py
 	@echo "lef  $(words $(CELLS)) cells"; tclsh scripts/lef/merge.tcl $@ $(CELLS) >/dev/null
 define CHARRULE
-build/char/$(2)/$(1).res: $(B)/$(1)/extract.ok $(B)/$(1)/views.ok cells/$(1)/$(1).cdl $(wildcard cells/$(1)/$(1).v) $(CHARDEP)
+build/char/$(2)/$(1).res: $(B)/$(1)/extract.ok $(B)/$(1)/views.ok $(B)/shd_inv_x1/extract.ok cells/$(1)/$(1).cdl $(wildcard cells/$(1)/$(1).v) $(CHARDEP)
 	@echo "char $(1) $(2)"; tclsh scripts/char/char.tcl $(1) $(2) >/dev/null
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHARRULE,$(c),$(k)))))
@@ -107,7 +122,7 @@ views-update: $(VW)/shadrail.lef $(VLIBS)
 
 $(BLK)/shd_block.v: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tests/cases/block_gen.tcl
 	@echo "blk  netlist"; $(BLKFLOW) netlist $(CELLS)
-$(BLK)/stats.txt: $(BLK)/shd_block.v $(VW)/shadrail.lef $(VLIBS) scripts/openroad/block.tcl
+$(BLK)/stats.txt: $(BLK)/shd_block.v $(VW)/shadrail.lef $(VLIBS) scripts/openroad/block.tcl scripts/openroad/block.flow.tcl
 	@echo "blk  place and route"; $(BLKFLOW) route $(CELLS)
 $(BLK)/shd_block.gds: $(BLK)/stats.txt scripts/klayout/block_gds.py
 	@echo "blk  merge GDS"; $(BLKFLOW) gds $(CELLS)
@@ -123,11 +138,16 @@ build/tests/lefpins.txt: $(VW)/shadrail.lef scripts/klayout/lef_pins.py
 	@mkdir -p build/tests; $(PYTHON_EXE) scripts/klayout/lef_pins.py $< $@ $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) >/dev/null || true
 build/tests/xor.txt: $(CELLS:%=$(B)/%/views.ok) scripts/klayout/xor_kit.py
 	@mkdir -p build/tests; $(PYTHON_EXE) scripts/klayout/xor_kit.py $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds $@ $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) >/dev/null || true
-build/tests/arc_typ.txt: $(VW)/shadrail_typ_1p20V_25C.lib tests/arc_check.tcl
+build/tests/arc_typ.txt: $(VW)/shadrail_typ_1p20V_25C.lib tests/arc_check.tcl $(CHARDEP)
 	@echo "arc  typ (10 % check)"; tclsh tests/arc_check.tcl typ $< $@ $(CELLS) >/dev/null
-build/tests/arc_slow.txt: $(VW)/shadrail_slow_1p08V_125C.lib tests/arc_check.tcl
+build/tests/arc_slow.txt: $(VW)/shadrail_slow_1p08V_125C.lib tests/arc_check.tcl $(CHARDEP)
 	@echo "arc  slow (10 % check)"; tclsh tests/arc_check.tcl slow $< $@ $(CELLS) >/dev/null
-build/tests/damage.txt: $(VW)/shadrail.lef $(VLIBS) tests/damage.tcl tests/arc_check.tcl scripts/klayout/lef_pins.py scripts/klayout/xor_kit.py
+# the damaged layouts (copies of shd_inv_x1, shd_tdpl_and2_x1) run the
+# per-cell pipeline and are judged against their good cells' DRC/LVS results
+DMGC    := shd_inv_x1 shd_tdpl_and2_x1
+build/tests/damage.txt: $(VW)/shadrail.lef $(VLIBS) tests/damage.tcl tests/arc_check.tcl scripts/klayout/lef_pins.py scripts/klayout/xor_kit.py \
+                        scripts/flow/cell.tcl scripts/lib/common.tcl $(B)/shd_tap/views.ok \
+                        $(foreach c,$(DMGC),cells/$(c)/$(c).mag cells/$(c)/$(c).cdl $(B)/$(c)/drc.txt $(B)/$(c)/lvs.txt)
 	@echo "dmg  damaged copies"; tclsh tests/damage.tcl $(CELLS) >/dev/null
 
 reports/library.md: $(CELLS:%=build/char/typ/%.res) $(CELLS:%=build/char/slow/%.res) scripts/char/library_report.tcl scripts/char/phases.md
@@ -177,3 +197,12 @@ draw:
 
 clean:
 	rm -rf build
+
+# --- per-cell pin access (OpenROAD) -------------------------------------------
+# Every signal pin of every logic cell reachable by the router from our LEF,
+# all pins at once, in all four orientations (tests/pin_access.tcl,
+# scripts/openroad/pin_access.tcl): one line per cell, "ok" or "FAIL <pins>".
+build/tests/pinaccess.txt: $(VW)/shadrail.lef tests/pin_access.tcl scripts/openroad/pin_access.tcl scripts/lib/common.tcl
+	@echo "pa   pin access, $(words $(LOGIC)) cells"; tclsh tests/pin_access.tcl $@ $< $(LOGIC) >/dev/null
+all: build/tests/pinaccess.txt
+# --- end of per-cell pin access ------------------------------------------------

@@ -3,8 +3,9 @@
 # that is NOT an index point of the table, compared with the Liberty table
 # (bilinear interpolation, as an STA tool reads it); pass within 10 %.
 # Usage: tclsh arc_check.tcl CORNER LIB OUT CELL...
-#   The arc: static cells A->Y fall; dual-rail cells the evaluate edge
-#   (EVAL/CLK rising_edge) -> the first output rail it makes fall.
+#   The arc: static cells A->Y fall; dual-rail cells and the flip-flop the
+#   evaluate edge (EVAL/CLK rising_edge) -> the first output rail it makes
+#   fall; the phase generator its clock -> the first output's rise.
 #   The point: input slew midway (geometric) between kit index 4 and 5 and
 #   load midway between index 3 and 4: both off the grid the table was fitted on.
 # Writes OUT: one line per cell "cell arc sim_ns table_ns err_pct PASS|FAIL";
@@ -60,20 +61,28 @@ foreach cell [lsort $cells] {
     set kind [char::kind $cell]
     set dir [shd::builddir tests arc $corner [file rootname [file tail $lib]] $cell]
     file delete -force $dir
-    char::windows $corner $c
+    set char::wx 0.0; set char::kc 10.0
+    set decks {static char::static_deck dual char::dual_deck seq char::seq_deck phgen char::pg_deck}
+    if {[dict exists $decks $kind]} { lassign [char::point [dict get $decks $kind] $cell $corner $s $c $dir] arcs }
     switch -- $kind {
         static {
-            lassign [char::static_deck $cell $corner [list [list $s $c]] $dir] arcs
             set sim [lindex [dict get $arcs 0 Y,A,fall] 0]
             set arc "A->Y fall"; set tab [table $L $cell Y A combinational cell_fall]
         }
-        dual {
-            lassign [char::dual_deck $cell $corner [list [list $s $c]] $dir] arcs
+        dual - seq {
             set ev [expr {[sim::family $cell] eq "tdpl" ? "EVAL" : "CLK"}]
             set key [lindex [lsort [dict keys [dict get $arcs 0] *,$ev,rising_edge]] 0]
             lassign [split $key ,] o
             set sim [lindex [dict get $arcs 0 $key] 0]
             set arc "$ev->$o fall"; set tab [table $L $cell $o $ev rising_edge cell_fall]
+        }
+        phgen {
+            # its clock: the one input of the schematic
+            set ck [lindex [lmap {p d} [char::pininfo $cell] {expr {$d eq "I" ? $p : [continue]}}] 0]
+            set key [lindex [lsort [lmap k [dict keys [dict get $arcs 0] *,rise] {expr {[string match $ck,* $k] ? [continue] : $k}}]] 0]
+            lassign [split $key ,] o ck
+            set sim [lindex [dict get $arcs 0 $key] 0]
+            set arc "$ck->$o rise"; set tab [table $L $cell $o $ck rising_edge cell_rise]
         }
         default { append res "$cell skip kind=$kind\n"; continue }
     }

@@ -11,7 +11,19 @@
 #                   regenerated typ Liberty -> tests/arc_check.tcl (10 % arc check)
 #   kit_cell_copy   the kit's sg13g2_inv_1, and sg13g2_nand2_1 mirrored, copied
 #                   into a temporary folder -> scripts/klayout/xor_kit.py
+# Damaged layouts: copies of good cells under another name, made from the
+# committed .mag into build/tests/damage/cells/ (shd::cellcopy, as the planted
+# faults of scripts/faults) and run through the same per-cell pipeline
+# (scripts/flow/cell.tcl); each must fail the check its good cell passes:
+#   drc_spacing     shd_inv_x1 with its A pin's Metal1 widened to 0.10 um from
+#                   the Y strip (M1.b: 0.18) -> kit DRC in context
+#   lvs_no_contact  shd_inv_x1 without the only contact of its NMOS drain (Y)
+#                   -> KLayout and netgen LVS
+#   lvs_ab_swapped  shd_tdpl_and2_x1 with the labels of its A and B rails
+#                   exchanged (A drives the bottom of the series stack, B the
+#                   top: not interchangeable) -> KLayout and netgen LVS
 source [file join [file dirname [info script]] .. scripts lib common.tcl]
+source [file join [file dirname [info script]] .. scripts lib results.tcl]
 source [file join [file dirname [info script]] .. scripts sim simlib.tcl]
 source [file join [file dirname [info script]] .. scripts char charlib.tcl]
 set cells [lsort $argv]
@@ -86,6 +98,77 @@ set xt [shd::slurp [file join $d xor_kit.txt]]
 file delete -force $tmp
 set hit [expr {$rc && [regexp {sg13g2_inv_1 \S+ \S+ identical=sg13g2_inv_1/} $xt] && [regexp {sg13g2_nand2_1 \S+ \S+ identical=sg13g2_nand2_1/} $xt]}]
 append out "kit_cell_copy [expr {$hit ? "caught" : "MISSED"}] (xor_kit.py exit $rc: [string map {\n { ; }} [string trim $xt]])\n"
+
+# --- damaged layouts ---------------------------------------------------------
+# One rect line of a .mag section replaced, removed (NEW empty) or added
+# (OLD empty); dies if OLD is not in that section, so a redrawn cell cannot
+# make a damage silently vanish.
+proc magedit {mag sec old new} {
+    set lines [split $mag \n]
+    set i [lsearch -exact $lines "<< $sec >>"]
+    if {$i < 0} { shd::die "damage.tcl: no '<< $sec >>' section in the .mag" }
+    if {$old eq ""} { return [join [linsert $lines [expr {$i+1}] $new] \n] }
+    set j [lsearch -exact [lrange $lines $i+1 end] $old]
+    set k [lsearch -glob [lrange $lines $i+1 end] "<< *"]
+    if {$j < 0 || ($k >= 0 && $j > $k)} { shd::die "damage.tcl: no '$old' in section $sec of the .mag" }
+    set at [expr {$i+1+$j}]
+    if {$new eq ""} { return [join [lreplace $lines $at $at] \n] }
+    return [join [lreplace $lines $at $at $new] \n]
+}
+set dcells [file join $d cells]
+foreach c {shd_inv_x1 shd_tdpl_and2_x1} {
+    if {$c ni $cells} { shd::die "damage.tcl: $c is not among the cells (the layout damages copy it)" }
+}
+# {name good copy steps check} ; the .mag edits follow in the switch
+set damages {
+    drc_spacing    shd_inv_x1       shd_inv_x1_dsp {views ctx drc}          drc
+    lvs_no_contact shd_inv_x1       shd_inv_x1_dnc {views ctx extract lvs}  lvs
+    lvs_ab_swapped shd_tdpl_and2_x1 shd_tdpl_and2_x1_dab {views ctx extract lvs} lvs
+}
+foreach {name good copy steps check} $damages {
+    set mag [shd::slurp [file join [shd::celldir $good] $good.mag]]
+    switch -- $name {
+        drc_spacing {
+            # A's Metal1 (x 0.20..0.86) reaches to x 0.955; Y's strip starts at 1.055
+            set bad [magedit $mag metal1 "" "rect 172 280 191 368"]
+            set what "A Metal1 widened to 0.10 um from Y"
+        }
+        lvs_no_contact {
+            # the drain contact becomes plain diffusion under the same Metal1
+            set bad [magedit $mag ndiffc "rect 211 86 243 158" ""]
+            set bad [magedit $bad ndiff "" "rect 211 86 243 158"]
+            set what "NMOS drain contact of Y removed"
+        }
+        lvs_ab_swapped {
+            set n1 [regsub -line {^(rlabel metal1 [-0-9 ]+ )A$} $mag {\1@ASWAP@} bad]
+            set n2 [regsub -line {^(rlabel metal1 [-0-9 ]+ )B$} $bad {\1A} bad]
+            set n3 [regsub -line {@ASWAP@$} $bad {B} bad]
+            if {$n1 != 1 || $n2 != 1 || $n3 != 1} { shd::die "$good.mag: expected one A and one B label" }
+            set what "labels A and B exchanged"
+        }
+    }
+    if {$bad eq $mag} { shd::die "damage.tcl: $name changed nothing" }
+    shd::progress "damage $name: $copy ($what)"
+    shd::cellcopy $good $copy $dcells $bad
+    shd::cellsteps $copy $dcells $steps
+    # the same check on the good cell (its make target) and on the copy
+    if {$check eq "drc"} {
+        set g [res::drc [shd::builddir cells $good drc.txt]]
+        set k [res::drc [shd::builddir cells $copy drc.txt]]
+        set gt [lindex $g 0 1]; set kt [lindex $k 0 1]
+        set ok [expr {$gt eq "0" && [string is integer -strict $kt] && $kt > 0}]
+        append out "$name [expr {$ok ? "caught" : "MISSED"}] ($copy, $what: kit DRC $kt error(s) [lindex $k 0 2]; good $good: $gt)\n"
+    } else {
+        set g [res::lvs [shd::builddir cells $good lvs.txt]]
+        set k [res::lvs [shd::builddir cells $copy lvs.txt]]
+        set gp [expr {[dict exists $g klayout] && [dict get $g klayout] eq "PASS" && [dict exists $g netgen] && [dict get $g netgen] eq "PASS"}]
+        set kk [expr {[dict exists $k klayout] ? [dict get $k klayout] : "none"}]
+        set kn [expr {[dict exists $k netgen] ? [dict get $k netgen] : "none"}]
+        # both tools must see it: each is a check make test asserts
+        set ok [expr {$gp && $kk eq "FAIL" && $kn eq "FAIL"}]
+        append out "$name [expr {$ok ? "caught" : "MISSED"}] ($copy, $what: KLayout $kk, netgen $kn; good $good: [expr {$gp ? "PASS/PASS" : "not PASS"}])\n"
+    }
+}
 
 shd::spit [shd::builddir tests damage.txt] $out
 puts -nonewline $out

@@ -48,12 +48,16 @@ proc views::verdict {cells} {
     }
     # 5. damaged copies caught
     set t [read [file join $b tests damage.txt]]
-    foreach d {lef_pin_moved lib_delay_half kit_cell_copy} {
+    # (each also read for its absence: a damage not run is not caught)
+    foreach d {lef_pin_moved lib_delay_half kit_cell_copy drc_spacing lvs_no_contact lvs_ab_swapped} {
         if {![regexp "(?n)^$d caught" $t]} { lappend F "damaged copy $d not caught: [lindex [regexp -inline "(?n)^$d (.*)\$" $t] 1]" }
     }
     # 6. routed block: every cell used, zero routing DRC, kit DRC, LVS, STA
     set t [read [file join $b block stats.txt]]
-    if {$t eq ""} { lappend F "block: not routed" } else {
+    if {$t eq ""} {
+        set e [string trim [read [file join $b block route_error.txt]]]
+        lappend F "block: not routed[expr {$e eq "" ? "" : " ($e)"}]"
+    } else {
         if {![regexp -line {^route_drc 0$} $t]} { lappend F "block: routing DRC violations ([lindex [regexp -inline -line {^route_drc (.*)$} $t] 1]), see build/block/drt.rpt" }
         regexp -line {^masters (.*)$} $t -> m
         foreach c $cells { if {![dict exists $m $c]} { lappend F "block: $c not used in the routed block" } }

@@ -532,17 +532,17 @@ rect 362 433 381 462
 rect 367 430 381 433
 rect 413 430 427 462
 rect 367 416 427 430
-rect 425 276 485 290
-rect 425 244 439 276
-rect 471 273 485 276
-rect 471 244 490 273
-rect 425 230 490 244
 rect 260 216 325 230
 rect 260 184 279 216
 rect 311 184 325 216
+rect 469 206 529 220
+rect 469 203 483 206
 rect 260 170 325 184
+rect 464 174 483 203
+rect 515 174 529 206
 rect 260 146 286 170
-rect 464 146 490 230
+rect 464 160 529 174
+rect 464 146 490 160
 rect 566 146 592 588
 rect 668 146 694 588
 rect 5284 634 5360 648
@@ -562,12 +562,12 @@ rect 974 380 1039 394
 rect 974 348 993 380
 rect 1025 348 1039 380
 rect 974 334 1039 348
-rect 731 276 791 290
-rect 731 244 745 276
-rect 777 273 791 276
-rect 777 244 796 273
-rect 731 230 796 244
-rect 770 146 796 230
+rect 731 206 791 220
+rect 731 174 745 206
+rect 777 203 791 206
+rect 777 174 796 203
+rect 731 160 796 174
+rect 770 146 796 160
 rect 974 146 1000 334
 rect 1076 312 1102 580
 rect 1280 476 1306 580
@@ -776,12 +776,12 @@ rect 5768 30 5794 66
 rect 614 602 646 634
 rect 133 266 165 298
 rect 381 430 413 462
-rect 439 244 471 276
 rect 279 184 311 216
+rect 483 174 515 206
 rect 5306 602 5338 634
 rect 847 430 879 462
 rect 993 348 1025 380
-rect 745 244 777 276
+rect 745 174 777 206
 rect 1255 430 1287 462
 rect 1459 452 1491 484
 rect 1095 266 1127 298
@@ -853,7 +853,7 @@ rect 118 237 160 256
 rect 201 150 243 344
 rect 303 384 345 580
 rect 386 472 428 536
-rect 609 528 651 598
+rect 609 498 651 598
 rect 808 594 818 650
 rect 850 594 860 650
 rect 910 594 920 650
@@ -969,21 +969,24 @@ rect 832 401 874 420
 rect 303 344 304 384
 rect 344 344 345 384
 rect 303 334 345 344
-rect 424 286 466 350
-rect 730 286 772 350
-rect 424 276 471 286
 rect 284 226 326 245
 rect 279 220 326 226
 rect 279 216 285 220
 rect 279 180 285 184
 rect 325 180 326 220
-rect 424 244 439 276
-rect 424 234 471 244
-rect 730 276 777 286
-rect 730 244 745 276
-rect 730 234 777 244
-rect 424 215 466 234
-rect 730 215 772 234
+rect 488 216 530 235
+rect 279 174 326 180
+rect 284 155 326 174
+rect 483 206 530 216
+rect 515 174 530 206
+rect 483 164 530 174
+rect 196 132 248 150
+rect 94 80 104 132
+rect 136 80 146 132
+rect 196 80 206 132
+rect 238 80 248 132
+rect 488 80 530 164
+rect 730 216 772 235
 rect 915 220 957 580
 rect 1323 548 1365 580
 rect 1240 472 1282 536
@@ -1009,14 +1012,18 @@ rect 1095 262 1101 266
 rect 1141 262 1142 302
 rect 1095 256 1142 262
 rect 1100 237 1142 256
-rect 279 174 326 180
-rect 284 155 326 174
+rect 730 206 777 216
+rect 730 174 745 206
+rect 730 164 777 174
 rect 915 180 916 220
 rect 956 180 957 220
 rect 915 170 957 180
 rect 1017 220 1059 230
 rect 1017 180 1018 220
 rect 1058 180 1059 220
+rect 604 80 614 132
+rect 646 80 656 132
+rect 730 80 772 164
 rect 1017 150 1059 180
 rect 1323 150 1365 508
 rect 1444 548 1486 558
@@ -1072,17 +1079,10 @@ rect 2343 384 2385 394
 rect 2343 344 2344 384
 rect 2384 344 2385 384
 rect 2217 190 2249 200
-rect 196 132 248 150
 rect 1012 132 1064 150
 rect 1318 132 1370 150
 rect 1522 132 1574 150
 rect 1828 132 1880 150
-rect 94 80 104 132
-rect 136 80 146 132
-rect 196 80 206 132
-rect 238 80 248 132
-rect 604 80 614 132
-rect 646 80 656 132
 rect 1012 80 1022 132
 rect 1054 80 1064 132
 rect 1114 80 1124 132
@@ -1782,17 +1782,17 @@ rect 4792 333 4832 344
 rect 4537 252 4577 262
 rect 3925 84 3965 94
 << labels >>
-rlabel metal1 424 290 466 350 0 D
+rlabel metal1 488 80 530 140 0 D
 port 1 nsew signal input
-rlabel metal1 730 290 772 350 0 D_N
+rlabel metal1 730 80 772 140 0 D_N
 port 2 nsew signal input
 rlabel metal1 386 476 428 536 0 PRE_N
 port 3 nsew signal input
-rlabel metal1 609 528 651 588 0 EVAL
+rlabel metal1 609 498 651 558 0 EVAL
 port 4 nsew signal input
 rlabel metal1 1240 476 1282 536 0 DIS
 port 5 nsew signal input
-rlabel metal1 4893 192 4935 252 0 Q
+rlabel metal1 4893 162 4935 222 0 Q
 port 6 nsew signal output
 rlabel metal1 5709 476 5751 536 0 Q_N
 port 7 nsew signal output

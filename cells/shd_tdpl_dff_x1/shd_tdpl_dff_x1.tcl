@@ -82,8 +82,11 @@ L::route QL metal3 {4 c37 0}
 L::route PRE_N metal3 {4 c8 2 c43 5}
 L::route EVAL metal3 {6 c6 3 c44 6}
 L::route DIS metal3 {4 c12 6 c42 4 c45.5 3}
-L::route D none 0 {pin 1.30}
-L::route D_N none 0 {pin 1.30}
+# D / D_N: contacts on the lowest row, on the facing sides of their gates
+# (mirror images about the inverter's centre), pins below them: the only
+# place without Metal2 above (tracks 1-3 run over the whole input inverter)
+L::route D none 0 {pin 0.95 side,3 R}
+L::route D_N none 0 {pin 0.95 side,6 L}
 L::build
 L::flush
 # pins, in the schematic's order (a Metal1 pad of each net)

@@ -1,6 +1,8 @@
 # shd_tdpl_phgen_x1 -- three-phase generator (see the .cdl for the circuit).
 #
-# One row, 78 sites.  Gate columns at 0.51 pitch, left to right:
+# One row, 79 sites.  (At 78 the last driver's contact, its Metal2 pad and
+# its pSD reached past the right edge, up to 0.24 um: a neighbour abuts
+# there.)  Gate columns at 0.51 pitch, left to right:
 #   clock buffer (0-1) | flip-flop A (3-16) | flip-flop B (18-31) |
 #   DA = NOR(BS, A), D0 = NAND(A, EVAL) (33-36) | P0 = NOR3(B, EVAL, DIS)
 #   (38-40) | E0 = AOI21 (42-44) | drivers P0->PRE_N (46-53),
@@ -13,7 +15,7 @@
 # and Metal3 tracks, Metal1 verticals, Metal4 jumpers between Metal3 tracks.
 # The builder is scripts/magic/shd_channel.tcl.
 # --- placement -----------------------------------------------------------
-shd::begin shd_tdpl_phgen_x1 78
+shd::begin shd_tdpl_phgen_x1 79
 L::rails $shd::W
 proc N {c spec} { L::strip n 0.33 0.73 $c $spec }
 proc P {c spec} { L::strip p 2.90 3.32 $c $spec }

@@ -311,7 +311,7 @@ rect 661 174 677 206
 rect 727 206 791 231
 rect 727 174 743 206
 rect 775 174 791 206
-rect 830 206 989 210
+rect 830 206 989 231
 rect 830 174 845 206
 rect 877 174 947 206
 rect 979 174 989 206
@@ -448,14 +448,16 @@ rect 848 424 858 464
 rect 1578 424 1588 464
 rect 1628 424 1638 464
 rect 196 134 236 424
-rect 452 264 1168 304
+rect 452 304 492 314
 rect 452 220 492 264
 rect 452 170 492 180
+rect 1128 304 1168 314
 rect 1128 220 1168 264
 rect 1128 170 1168 180
-rect 1230 264 1516 304
+rect 1230 304 1270 314
 rect 1230 220 1270 264
 rect 1230 170 1270 180
+rect 1476 304 1516 314
 rect 1476 124 1516 264
 rect 1588 134 1628 424
 rect 196 84 236 94
@@ -468,6 +470,18 @@ rect 1372 84 1382 124
 rect 1466 84 1476 124
 rect 1516 84 1526 124
 rect 1588 84 1628 94
+<< via2 >>
+rect 452 264 492 304
+rect 1128 264 1168 304
+rect 1230 264 1270 304
+rect 1476 264 1516 304
+<< metal3 >>
+rect 442 264 452 304
+rect 492 264 1128 304
+rect 1168 264 1178 304
+rect 1220 264 1230 304
+rect 1270 264 1476 304
+rect 1516 264 1526 304
 << labels >>
 rlabel metal1 351 174 415 231 0 A
 port 1 nsew signal input
@@ -477,7 +491,7 @@ rlabel metal1 727 174 791 231 0 B_N
 port 3 nsew signal input
 rlabel metal1 1027 174 1091 231 0 B
 port 4 nsew signal input
-rlabel metal1 830 172 989 210 0 EVAL
+rlabel metal1 830 172 989 231 0 EVAL
 port 5 nsew signal input
 rlabel metal1 139 267 1685 309 0 DIS
 port 6 nsew signal input

@@ -8,7 +8,7 @@
 # twice in the row and needs a jumper; the jumpers of X/N1 and of N2/W
 # interleave (the XOR ring), so they take two levels:
 #   Metal2 at the contact level (y 0.52): X (R2-R4) and N2 (R5-R11);
-#   Metal2 at y 1.42 (above the input pins): N1 (R3-R9) and W (R10-R12),
+#   Metal3 at y 1.42 (above the input pins): N1 (R3-R9) and W (R10-R12),
 #   reached by Metal1 risers where a lower jumper passes over the contact.
 # The two A gates and the two A_N gates are joined by nested poly bars
 # (A_N at 1.345 between g3 and g8, A around it at 1.345/1.66) under the
@@ -84,7 +84,8 @@ shd::pin A   [expr {[G 2]-0.19}] 0.87 [expr {[G 2]+0.13}] 1.155 input
 shd::pin A_N [expr {[G 3]-0.06}] 0.87 [expr {[G 3]+0.26}] 1.155 input
 shd::pin B_N [expr {[G 4]-0.16}] 0.87 [expr {[G 4]+0.16}] 1.155 input
 shd::pin B   [expr {[G 7]-0.19}] 0.87 [expr {[G 7]+0.13}] 1.155 input
-shd::pin EVAL [expr {[G 5]-0.155}] 0.86 [expr {[G 6]+0.13}] 1.05 input
+# EVAL as tall as the other input pins (0.86: 0.18 above the footer's VSS strap)
+shd::pin EVAL [expr {[G 5]-0.155}] 0.86 [expr {[G 6]+0.13}] 1.155 input
 # DIS: pcs on g0 / g11, bar on its track
 foreach k {0 11} { shd::pc [G $k] $tDIS h }
 shd::pin DIS [expr {[G 0]-0.13}] [expr {$tDIS-0.105}] [expr {[G 11]+0.13}] [expr {$tDIS+0.105}] input
@@ -103,17 +104,22 @@ foreach {xa xb} [list $R2 $R4 $R5 $R11] {
     shd::via1 $xb $tJ h
     shd::m2h $tJ $xa $xb
 }
-# jumpers at tH: N1 (R3-R9), W (R10-R12); Metal1 risers where a lower jumper
-# passes over the contact (R3, R9, R10), a Metal2 stub at R12.
+# jumpers at tH on Metal3: N1 (R3-R9), W (R10-R12).  On Metal2 they closed
+# the input pins' channel (0.70 between the bands: no Via1 pad of minimum
+# area fitted beside its neighbour's, and none at all over EVAL); on Metal3
+# each pin has Metal2 free from 0.83 up to leave the cell.  Metal1 risers
+# where a lower jumper passes over the contact (R3, R9, R10), a Metal2 stub
+# at R12; each Metal2 riser is 0.72 long (Metal2 area 0.144) under its via2.
 foreach x [list $R3 $R9 $R10] {
     shd::m1v $x 0.60 [expr {$tV+0.15}] 0.21
     shd::via1 $x $tV
-    shd::m2v $x [expr {$tV-0.15}] [expr {$tH+0.10}]
+    shd::m2v $x [expr {$tV-0.15}] [expr {$tV+0.57}]
 }
 shd::via1 $R12 $tJ h
-shd::m2v $R12 $tJ [expr {$tH+0.10}]
-shd::m2h $tH $R3 $R9
-shd::m2h $tH $R10 $R12
+shd::m2v $R12 $tJ [expr {$tV+0.57}]
+foreach x [list $R3 $R9 $R10 $R12] { shd::m3pad $x $tH }
+shd::m3h $tH [expr {$R3-0.15}] [expr {$R9+0.15}]
+shd::m3h $tH [expr {$R10-0.15}] [expr {$R12+0.15}]
 
 # Y / YN: Metal2 straps from the NMOS drains, jog to the PMOS drains
 foreach {xn xp} [list $R1 $R2 $R13 $R12] {

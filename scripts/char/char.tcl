@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # char.tcl -- characterise one cell at one corner (see charlib.tcl).
 # Usage: tclsh char.tcl CELL CORNER
-# Writes build/char/<corner>/<cell>.res: a Tcl dict {cell kind area index
-# arcs extra setup seconds} read by libgen.tcl.
+# Writes build/char/<corner>/<cell>.res: a Tcl dict {cell kind area pins
+# dirs index arcs extra setup|constraints seconds} read by libgen.tcl and
+# library_report.tcl.
 source [file join [file dirname [info script]] .. lib common.tcl]
 source [file join [file dirname [info script]] .. sim simlib.tcl]
 source [file join [file dirname [info script]] charlib.tcl]
@@ -17,21 +18,30 @@ set res [dict create cell $cell kind $kind area [char::area $cell] pins [shd::cd
     dirs [char::pininfo $cell]]
 lassign [char::index $corner] slews loads
 dict set res index [list $slews $loads]
-# one deck per output load (7 input slews each): the windows and the largest
-# time step of a deck follow its load (a 1 fF output switches in tens of ps,
-# 0.3 pF in nanoseconds), which keeps every deck short and accurate
+# one deck per table point: the windows and the largest time step follow
+# its slew and load (a 1 fF output switches in tens of ps, 0.3 pF in
+# nanoseconds; a 30 ps ramp needs no 4 ns wait), and one instance per deck
+# costs half the CPU of seven sharing one deck's time steps (measured)
 proc tables {proc cell corner slews loads dir} {
     set arcs {}; set extra {}
-    set k 0
-    set ns [llength $slews]
     set nl [llength $loads]
+    set k 0
     foreach c $loads {
-        char::windows $corner $c
-        set pts [lmap s $slews {list $s $c}]
-        lassign [$proc $cell $corner $pts [file join $dir nldm_$k]] a e
-        # deck point j is slew j at load k: table point j*nl+k
-        foreach {j v} $a { dict set arcs [expr {$j*$nl+$k}] $v }
-        if {$k == 0} { set extra $e }
+        set t0 [clock milliseconds]
+        set j 0
+        foreach s $slews {
+            lassign [char::point $proc $cell $corner $s $c [file join $dir nldm_${k}_$j]] a e
+            # table point: slew j, load k
+            dict set arcs [expr {$j*$nl+$k}] [dict get $a 0]
+            # pin capacitances from the smallest slew and load; the worst
+            # kept-rail dip of all points
+            if {$k == 0 && $j == 0} { set extra $e } else {
+                if {[dict exists $e dip] && [dict get $e dip min] < [dict get $extra dip min]} { dict set extra dip [dict get $e dip] }
+                if {[dict exists $e dip_read] && [dict get $e dip_read] < [dict get $extra dip_read]} { dict set extra dip_read [dict get $e dip_read] }
+            }
+            incr j
+        }
+        shd::progress "$cell $corner load $c pF: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
         incr k
     }
     return [list $arcs $extra]
@@ -49,6 +59,21 @@ switch -- $kind {
         dict set res arcs $arcs
         dict set res extra $extra
         dict set res setup [char::setup_deck $cell $corner [file join $dir setup]]
+    }
+    seq {
+        lassign [tables char::seq_deck $cell $corner $slews $loads $dir] arcs extra
+        dict set extra leak [char::leak_deck $cell $corner [sim::pairs $cell] [file join $dir leak]]
+        dict set res arcs $arcs
+        dict set res extra $extra
+        set tc [clock milliseconds]
+        dict set res constraints [char::seq_constraints $cell $corner [file join $dir constraints]]
+        shd::progress "$cell $corner constraints: [format %.1f [expr {([clock milliseconds]-$tc)/1000.0}]] s"
+    }
+    phgen {
+        lassign [tables char::pg_deck $cell $corner $slews $loads $dir] arcs extra
+        dict set extra leak [char::pg_leak $cell $corner [file join $dir leak]]
+        dict set res arcs $arcs
+        dict set res extra $extra
     }
     default {
         shd::die "$cell: kind '$kind' has no characterisation bench yet (see scripts/char/charlib.tcl)"

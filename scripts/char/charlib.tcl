@@ -8,14 +8,16 @@
 # - Index points: the kit's own 7x7 (input transition x output load), read from
 #   the TIMING_DELAY_7x7ds1 template of the kit's sg13g2_stdcell Liberty of the
 #   same corner.  Transition = 20-80 % time, delay = 50 % to 50 %, as the kit.
-# - Every table point is one instance of the cell in ONE ngspice deck (all 49
-#   points of all arcs of a cell and corner in one run): its own supply (for
-#   its energy), its own ideal ramp sources on every input (full ramp = slew /
-#   0.6), the load C on every output (to VSS).
+# - Every table point is one ngspice deck (all arcs of the cell at that slew
+#   and load): the cell with its own supply (for its energy, read from a charge
+#   meter, char::run), ideal ramp sources on every input (full ramp = slew /
+#   0.6), the load C on every output (to VSS).  Time steps, windows and their
+#   measured accuracy: phases.md "Time steps and windows".
 # - Dual-rail cells run a sequence of characterisation cycles, each with the
 #   phases of the family (TDPL: pre-charge PRE_N=0, evaluate EVAL=1, discharge
 #   DIS=1 with EVAL held; SABL: CLK=0 pre-charge, CLK=1 evaluate), windows long
-#   enough for the slowest point.  A cycle either applies the data before the
+#   enough for the point (char::windows, checked by char::inwindow).  The
+#   sequential cells (flip-flop, phase generator) are in seqlib.tcl.  A cycle either applies the data before the
 #   evaluate edge (an EVAL/CLK -> rail arc) or one data rail after it (a data
 #   rail -> rail arc).  Which rail of which value makes which output fall is
 #   read from the cell's Verilog model (model_table below), so a new cell
@@ -28,22 +30,102 @@
 #   rising ramp, divided by VDD (instance of the smallest slew and load).
 namespace eval char {
     variable tool "shdchar (scripts/char, Shadrail's Tcl-driven ngspice characteriser)"
-    # windows (ns); every ramp is at most 2.5074/0.6 = 4.18 ns
+    # windows (ns) and largest time step of the deck being built: char::windows
     variable Rm 4.5
     variable W 20.0
-    variable tmax 20p
+    variable tmax 100p
+    # Integration (measured against a reference run with 2 ps steps and
+    # reltol 1e-4, phases.md "Time steps"): Gear (trapezoidal rings on the
+    # femtofarad nodes; one deck aborted with "timestep too small"), the
+    # strict truncation-error factor, and chgtol far below the default
+    # 1e-14 C: the nodes here hold a few fC, so the default leaves their
+    # local truncation error unchecked and the steps across a 20 ps edge
+    # too long (transitions 5-20 % off).  The largest step bounds the long
+    # quiet windows, where the energy integrals pick up the slow settling of
+    # the floating rails: 100 ps keeps them within 0.5 fJ.
+    variable opts ".options method=gear trtol=1 chgtol=1e-16"
+    variable tmax0 100.0
+    variable tmaxk 0.0
+    # window terms of the cell being characterised (ns, ns/pF), char::windows
+    variable wx 0.0
+    variable kc 10.0
+    variable inpoint 0
+    # flip-flop setup guard (ns), see char::seq_constraints
+    variable SGUARD 0.05
 }
 
-# Window length (ns) and largest time step of a deck, from its load (pF):
-# the slowest event is a 3-high NMOS stack or a 0.42 um PMOS driving the load
-# after a 4.2 ns input ramp; measured worst (shd_tdpl_inv_x1, 0.3 pF, slow):
-# well inside 4.5 + 60 ns/pF.  A measurement that does not complete in its
-# window fails the run (missing value), it is never clipped.
-proc char::windows {corner load} {
-    variable W; variable tmax
+# Windows of a deck (one table point): W (ns) for an event at the point's
+# load after an input ramp, Rm for a ramp to finish, and the largest time
+# step.  W = ramp + 1 ns + wx + kc * load; wx and kc belong to the cell
+# being characterised and only grow: they start small (no cell is faster
+# than 10 ns/pF) and char::point raises them when an event does not end
+# inside its window (char::inwindow), so a slow cell (shd_sabl_xor2_x1 needs
+# ~70 ns/pF at the slow corner) gets long windows and a fast one (the phase
+# generator's drivers) short ones: idle steps cost as much as busy ones.
+proc char::windows {corner load slew} {
+    variable W; variable Rm; variable tmax; variable tmax0; variable tmaxk; variable wx; variable kc
+    set tr [expr {$slew/0.6}]
+    set W [format %.3f [expr {$tr + 1.0 + $wx + $kc*$load}]]
+    set Rm [format %.3f [expr {$tr + 0.5}]]
+    set tmax [format %.0fp [expr {$tmax0 + $tmaxk*$load}]]
+}
+
+# One table point: PROC (a *_deck proc) at slew s, load c.  An event beyond
+# its window widens the cell's windows (wx at the smallest loads, kc above)
+# and reruns the point; a point still too slow after four widenings fails.
+proc char::point {proc cell corner s c dir} {
+    variable wx; variable kc; variable inpoint
+    for {set try 0} {1} {incr try} {
+        windows $corner $c $s
+        set inpoint 1
+        set rc [catch {$proc $cell $corner [list [list $s $c]] $dir} ae opt]
+        set inpoint 0
+        if {!$rc} { return $ae }
+        set ec [dict get $opt -errorcode]
+        if {[lindex $ec 0] ne "CHAR" || $try >= 4} { shd::die $ae }
+        # a measurement that failed outright: an event cut off by its
+        # window, or a real failure (which fails again, wider, and dies)
+        set over [expr {[lindex $ec 1] eq "WINDOW" ? [lindex $ec 2] + 0.5 : 1.0 + ($c < 0.01 ? $wx : $kc*$c)}]
+        if {$c < 0.01} {
+            set wx [format %.1f [expr {$wx + ceil(2*$over)/2}]]
+        } else {
+            set kc [format %.0f [expr {$kc + ceil($over/$c/5)*5}]]
+        }
+        shd::progress "$cell $corner: windows widened to $wx ns + $kc ns/pF ($ae)"
+    }
+}
+
+# Windows of the constraint benches (bisections): fixed, as those benches
+# define their search range (-2..+4 ns from the edge) and the arrival of the
+# other rails (Rm + 1 = 5.5 ns after the evaluate edge) by them.
+proc char::fixed_windows {corner load slew} {
+    variable W; variable Rm
+    windows $corner $load $slew
     set k [expr {$corner eq "slow" ? 60.0 : 40.0}]
-    set W [format %.2f [expr {5.5 + $k*$load}]]
-    set tmax [format %.0fp [expr {20.0 + 400.0*$load}]]
+    set W [format %.3f [expr {5.5 + $k*$load}]]
+    set Rm 4.5
+}
+
+# An event (delay d from the input's 50 %, 20-80 % transition t, seconds)
+# must end inside the window of its deck (W, from the ramp's start), with
+# its tail: 50 % + two 20-80 % transitions is ~97 % of the swing, so the energy
+# of the event stays in its own window.  If not, the caller (char::point)
+# reruns the point with wider windows.
+proc char::inwindow {what pt d t dir {win ""}} {
+    variable W
+    if {$win eq ""} { set win $W }
+    lassign $pt s c
+    set end [expr {$s/0.6/2 + ($d + 2*$t)*1e9}]
+    if {$end > $win} {
+        return -code error -errorcode [list CHAR WINDOW [expr {$end - $win}]] \
+            "$what at point $pt ends [format %.2f $end] ns after its input ramp starts, beyond the [format %.2f $win] ns window (char::windows; see $dir)"
+    }
+}
+
+# The .tran line of a deck: tmax from char::windows
+proc char::tran {tstop} {
+    variable tmax
+    return ".tran 2p [format %.3f $tstop]n 0 $tmax"
 }
 
 proc char::kitlib {corner} {
@@ -75,7 +157,7 @@ proc char::pininfo {c} {
 }
 
 # Kind of a cell: physical (tap/fill), static, dual (combinational dual-rail),
-# seq (outputs Q/Q_N), or unsupported.
+# seq (outputs Q/Q_N), phgen (drives PRE_N, EVAL, DIS), or unsupported.
 proc char::kind {c} {
     if {$c eq "shd_tap" || [string match shd_fill_* $c]} { return physical }
     set fam [sim::family $c]
@@ -83,6 +165,9 @@ proc char::kind {c} {
     if {$fam eq "static"} { return static }
     if {$fam in {tdpl sabl} && "Y" in $pins && "Y_N" in $pins && [sim::pairs $c] ne ""} { return dual }
     if {$fam in {tdpl sabl} && "Q" in $pins && "Q_N" in $pins} { return seq }
+    # a cell that drives the family's phase lines generates them
+    set o [lmap {p d} [pininfo $c] {expr {$d eq "O" ? $p : [continue]}}]
+    if {$fam eq "tdpl" && "PRE_N" in $o && "EVAL" in $o && "DIS" in $o} { return phgen }
     return unsupported
 }
 
@@ -187,6 +272,50 @@ proc char::scenarios {c dir} {
     return $sc
 }
 
+# --- the rail that stays high -----------------------------------------------
+# While one output rail evaluates the other must stay high, but it floats (the
+# pre-charge device is off, its keeper is gated by the falling rail) and dips:
+# the falling rail pulls it through their coupling capacitance, and charge
+# flows from it into the pull-down nodes under it through the NMOS gated by
+# the falling rail until that rail is low enough (shd_tdpl_xor2_x1: down to
+# 75 % of VDD, below 80 % for ~150 ps at 1 fF, see phases.md).  What follows every dual-rail
+# output is a static shd_inv_x1, so the dip is harmless as long as that
+# inverter reads it as a 1: the kept rail must never fall below the
+# inverter's VIH (its upper unity-gain point, measured below at the same
+# corner), and must be back above 80 % VDD 0.1 ns before the evaluate phase
+# ends (DIS rises / CLK falls), where the benches sample it.
+proc char::vih {corner dir} {
+    variable vihs
+    if {[info exists vihs($corner)]} { return $vihs($corner) }
+    set cd [sim::corner $corner]
+    set vdd [dict get $cd vdd]
+    set deck [corner_header shd_inv_x1 $corner]
+    lappend deck "VDD vdd 0 $vdd" "VA a 0 0" [sim::inst I [sim::pex shd_inv_x1] {VDD vdd VSS 0 A a Y y}]
+    lappend deck ".dc VA 0 $vdd 0.001" ".control" "run" "let g = deriv(v(y))" \
+        "meas dc m_vil when g=-1 cross=1" "meas dc m_vih when g=-1 cross=2" "quit" ".endc" ".end"
+    set m [run $dir $deck {m_vil m_vih}]
+    set v [format %.4f [dict get $m m_vih]]
+    if {$v <= [dict get $m m_vil] || $v >= $vdd} { shd::die "$dir: shd_inv_x1 unity-gain points [dict get $m m_vil] / $v V make no sense" }
+    set vihs($corner) $v
+    return $v
+}
+
+# Judge the kept rail of one evaluation (vmin over the evaluate phase, vend
+# where it is read); dies on a failure, keeps the worst dip in extra(dip).
+proc char::keep_check {var cell corner pt ci rail o vmin vend dir} {
+    upvar $var extra
+    set vdd [dict get [sim::corner $corner] vdd]
+    set vih [vih $corner [file join $dir vih]]
+    set at "$cell $corner point $pt cycle $ci"
+    if {$vmin < $vih} { shd::die "$at: rail $rail dipped to [format %.3f $vmin] V while $o evaluated, below VIH [format %.3f $vih] V of shd_inv_x1 (see $dir)" }
+    if {$vend < 0.8*$vdd} { shd::die "$at: rail $rail at [format %.3f $vend] V when read (0.1 ns before the end of evaluate), below 80 % VDD (see $dir)" }
+    lassign $pt s c
+    if {![dict exists $extra dip] || $vmin < [dict get $extra dip min]} {
+        dict set extra dip [dict create min [format %.4f $vmin] slew $s load $c rail $rail evaluating $o cycle $ci vih $vih]
+    }
+    if {![dict exists $extra dip_read] || $vend < [dict get $extra dip_read]} { dict set extra dip_read [format %.4f $vend] }
+}
+
 # --- deck building ----------------------------------------------------------
 # A PWL source from a list of {time level} steps, ramp tr (ns), start level.
 proc char::pwl {start steps tr} {
@@ -198,7 +327,9 @@ proc char::pwl {start steps tr} {
         set cur $l
     }
     set s "PWL("
-    foreach {t v} $pts { append s "[format %.5g $t]n [format %.5g $v] " }
+    # times to 0.1 ps (a %g format would merge the ends of a fast ramp late
+    # in a long deck)
+    foreach {t v} $pts { append s "[format %.4f $t]n [format %.5g $v] " }
     return "[string trimright $s])"
 }
 
@@ -211,7 +342,39 @@ proc char::corner_header {cell corner} {
 
 # Run a deck in dir; returns dict of measurements (name -> value), dies on
 # ngspice failure or a missing measurement.
+# Supply charge: "meas tran NAME integ i(vddK) from=A to=B" is not run as
+# written (meas integ sums the Gear-integrated current with the trapezoid
+# rule, which loses charge over long steps: 2 fJ of a 2.5 fJ evaluation at
+# 1 ns steps).  Each supply used so gets a charge meter instead, a current-
+# controlled source into 1 pF that the simulator integrates with its own
+# method (charge-conserving at any step), and NAME = C*(v(B) - v(A)), the
+# same sign as the integral of i(vddK).
 proc char::run {dir deck names} {
+    set integ {}
+    set d2 {}
+    set meters {}
+    foreach line $deck {
+        if {[regexp {^meas tran (\S+) integ i\((vdd\d+)\) from=(\S+) to=(\S+)$} $line -> n src a b]} {
+            lappend d2 "meas tran ${n}_qa find v(q_$src) at=$a" "meas tran ${n}_qb find v(q_$src) at=$b"
+            dict set integ $n $src
+            if {$src ni $meters} { lappend meters $src }
+            continue
+        }
+        lappend d2 $line
+    }
+    set deck {}
+    foreach line $d2 {
+        if {[string match ".options*" $line]} {
+            # the meter starts at 0 V (.ic holds it there for the operating
+            # point, which may draw microamps: the flip-flop's all-high
+            # start does); meas prints 7 digits, so 0.1 aC resolution
+            foreach src $meters { lappend deck "Fq_$src 0 q_$src $src 1" "Cq_$src q_$src 0 1p" ".ic v(q_$src)=0" }
+        }
+        lappend deck $line
+    }
+    set want {}
+    foreach n $names { if {[dict exists $integ $n]} { lappend want ${n}_qa ${n}_qb } else { lappend want $n } }
+    set names $want
     file mkdir $dir
     sim::spiceinit $dir
     set sp [file join $dir char.sp]
@@ -234,9 +397,16 @@ proc char::run {dir deck names} {
         if {![dict exists $meas $l] || ![string is double -strict [dict get $meas $l]]} { lappend miss $n } else { dict set out $n [dict get $meas $l] }
     }
     if {$miss ne ""} {
-        shd::die "$sp: [llength $miss] measurement(s) failed, e.g. [lrange $miss 0 4] (see $log)"
+        set msg "$sp: [llength $miss] measurement(s) failed, e.g. [lrange $miss 0 4] (see $log)"
+        # inside char::point an event cut off by its window is retried wider
+        if {$char::inpoint} { return -code error -errorcode {CHAR MEAS} $msg }
+        shd::die $msg
     }
     if {[regexp -nocase {non-increasing PWL} [shd::slurp $log]]} { shd::die "$sp: a PWL source has non-increasing time points (see $log)" }
+    dict for {n src} $integ {
+        dict set out $n [expr {1e-12*([dict get $out ${n}_qb] - [dict get $out ${n}_qa])}]
+        dict unset out ${n}_qa; dict unset out ${n}_qb
+    }
     return $out
 }
 
@@ -249,7 +419,9 @@ proc char::static_deck {cell corner points dir} {
     set deck [corner_header $cell $corner]
     set names {}
     set meas {}
-    set t1 2.0; set t2 [expr {$t1+$W}]; set tend [expr {$t2+$W}]
+    # each state is held 5 ns beyond its window: leakage is read in the
+    # quiet end (2 to 4 ns after the window)
+    set t1 2.0; set t2 [expr {$t1+$W+5}]; set tend [expr {$t2+$W+5}]
     set k 0
     foreach pt $points {
         lassign $pt s cl
@@ -269,13 +441,13 @@ proc char::static_deck {cell corner points dir} {
         lappend names m${k}_df m${k}_tf m${k}_ef m${k}_dr m${k}_tr m${k}_er
         if {$k == 0} {
             lappend meas "meas tran m0_qa integ i(va0) from=${t1}n to=[expr {$t1+$tr+1.0}]n"
-            lappend meas "meas tran m0_l1 avg i(vdd0) from=[expr {$t1+$W-3}]n to=[expr {$t1+$W-1}]n"
-            lappend meas "meas tran m0_l0 avg i(vdd0) from=[expr {$t2+$W-3}]n to=[expr {$t2+$W-1}]n"
+            lappend meas "meas tran m0_l1 avg i(vdd0) from=[expr {$t2-3}]n to=[expr {$t2-1}]n"
+            lappend meas "meas tran m0_l0 avg i(vdd0) from=[expr {$tend-3}]n to=[expr {$tend-1}]n"
             lappend names m0_qa m0_l1 m0_l0
         }
         incr k
     }
-    lappend deck ".options method=trap trtol=1" ".tran 2p ${tend}n 0 $char::tmax" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    lappend deck $char::opts [tran $tend] ".control" "run" {*}$meas "quit" ".endc" ".end"
     set m [run $dir $deck $names]
     set res {}
     set k 0
@@ -288,6 +460,7 @@ proc char::static_deck {cell corner points dir} {
         dict set res $k [dict create \
             Y,A,fall [list [dict get $m m${k}_df] [expr {[dict get $m m${k}_tf]}] $ef] \
             Y,A,rise [list [dict get $m m${k}_dr] [expr {[dict get $m m${k}_tr]}] $er]]
+        dict for {key v} [dict get $res $k] { inwindow "$cell $corner $key" $pt [lindex $v 0] [lindex $v 1] $dir }
         incr k
     }
     set extra [dict create \
@@ -405,8 +578,11 @@ proc char::dual_deck {cell corner points dir} {
             set tt [expr {$type eq "eval" ? $te : $tl}]
             lappend meas "meas tran ${base}_ed trig v($trig) val=$h rise=1 td=[expr {$tt-0.01}]n targ v($no) val=$h fall=1 td=${tt}n"
             lappend meas "meas tran ${base}_et trig v($no) val=$hi fall=1 td=${tt}n targ v($no) val=$lo fall=1 td=${tt}n"
-            lappend meas "meas tran ${base}_hold min v($nh) from=${tt}n to=[expr {$td-0.5}]n"
-            lappend names ${base}_ed ${base}_et ${base}_hold
+            # the kept rail over the whole evaluate phase (early rails, the
+            # evaluate edge, the late rail), and where the next stage reads it
+            lappend meas "meas tran ${base}_hold min v($nh) from=${te}n to=${td}n"
+            lappend meas "meas tran ${base}_kept find v($nh) at=[expr {$td-0.1}]n"
+            lappend names ${base}_ed ${base}_et ${base}_hold ${base}_kept
             if {$fam eq "tdpl"} {
                 lappend meas "meas tran ${base}_dd trig v(dis$k) val=$h rise=1 td=[expr {$td-0.01}]n targ v($nh) val=$h fall=1 td=${td}n"
                 lappend meas "meas tran ${base}_dt trig v($nh) val=$hi fall=1 td=${td}n targ v($nh) val=$lo fall=1 td=${td}n"
@@ -431,7 +607,7 @@ proc char::dual_deck {cell corner points dir} {
         }
         incr k
     }
-    lappend deck ".options method=trap trtol=1" ".tran 2p [format %.3f $tstop]n 0 $char::tmax" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    lappend deck $char::opts [tran $tstop] ".control" "run" {*}$meas "quit" ".endc" ".end"
     set m [run $dir $deck $names]
     # --- reduce to arcs ------------------------------------------------------
     # arcs: key "OUT,RELATED,TYPE" -> per point {delay trans energy}
@@ -447,9 +623,9 @@ proc char::dual_deck {cell corner points dir} {
             if {$ci == 0} { incr ci; continue }
             dict with cy {}
             set base m${k}_$ci
-            # the rail that should stay high must stay above 80 % (functional check)
-            set hmin [dict get $m ${base}_hold]
-            if {$hmin < 0.8*$vdd} { shd::die "$cell $corner point $pt cycle $ci: rail $other dipped to [format %.3f $hmin] V while $o evaluated (see $dir)" }
+            # the rail that stays high (keep_check: VIH of the next stage's
+            # inverter, 80 % VDD when it is read)
+            keep_check extra $cell $corner $pt $ci $other $o [dict get $m ${base}_hold] [dict get $m ${base}_kept] $dir
             set rising [expr {$fam eq "tdpl" ? {Y Y_N} : [list [dict get [lindex $plan [expr {$ci-1}]] o]]}]
             set pe [expr {-[dict get $m ${base}_pe]*$vdd - [llength $rising]*$cv2}]
             foreach r $rising {
@@ -477,6 +653,7 @@ proc char::dual_deck {cell corner points dir} {
             }
             incr ci
         }
+        dict for {key v} $arcs { inwindow "$cell $corner $key" $pt [lindex $v 0] [lindex $v 1] $dir }
         dict set res $k $arcs
         incr k
     }
@@ -496,7 +673,8 @@ proc char::leak_deck {cell corner rails dir} {
     set deck [corner_header $cell $corner]
     set tr 0.05
     lappend deck "VDD0 vdd0 0 $vdd"
-    set map [dict create VDD vdd0 VSS 0 Y y0 Y_N yn0]
+    set map [dict create VDD vdd0 VSS 0]
+    dict for {p d} [pininfo $cell] { if {$d eq "O"} { dict set map $p [string tolower $p]0 } }
     if {$fam eq "tdpl"} {
         set steps [dict create PRE_N {1 0 200 $vdd} EVAL {200 $vdd} DIS {}]
         set init [dict create PRE_N $vdd EVAL 0 DIS 0]
@@ -511,7 +689,7 @@ proc char::leak_deck {cell corner rails dir} {
         dict set map $q $n
     }
     lappend deck [sim::inst D0 [sim::pex $cell] $map]
-    lappend deck ".options method=trap trtol=1" ".tran 2p 400n 0 1n" ".control" "run" \
+    lappend deck $char::opts ".tran 2p 400n 0 1n" ".control" "run" \
         "meas tran m_l0 avg i(vdd0) from=150n to=199n" "meas tran m_l1 avg i(vdd0) from=350n to=399n" "quit" ".endc" ".end"
     set m [run $dir $deck {m_l0 m_l1}]
     return [expr {-$vdd*([dict get $m m_l0]+[dict get $m m_l1])/2.0}]
@@ -533,7 +711,7 @@ proc char::setup_deck {cell corner dir} {
     lassign [index $corner] slews loads
     set s [lindex $slews 2]; set cl [lindex $loads 2]
     set tr [expr {$s/0.6}]
-    windows $corner $cl
+    fixed_windows $corner $cl $s
     set ctl [expr {$fam eq "tdpl" ? {PRE_N EVAL DIS} : {CLK}}]
     set pairs [sim::pairs $cell]
     set rails {}; foreach p $pairs { lappend rails $p ${p}_N }
@@ -641,7 +819,7 @@ proc char::setup_try {cell corner dir cases offs tr cl} {
         lappend names m${k}_keep m${k}_fall
         incr k
     }
-    lappend deck ".options method=trap trtol=1" ".tran 2p [format %.3f [expr {$td+1}]]n 0 20p" ".control" "run" {*}$meas "quit" ".endc" ".end"
+    lappend deck $char::opts [tran [expr {$td+1}]] ".control" "run" {*}$meas "quit" ".endc" ".end"
     set m [run $dir $deck $names]
     set out {}
     for {set i 0} {$i < $k} {incr i} {
@@ -649,3 +827,5 @@ proc char::setup_try {cell corner dir cases offs tr cl} {
     }
     return $out
 }
+
+source [file join [file dirname [info script]] seqlib.tcl]

@@ -67,6 +67,33 @@ foreach corner {typ slow} {
                 set d [format %.4f [expr {[lindex [dict get $a Y,A,fall] 0]*1e9}]]
                 set e [format %.2f [expr {([lindex [dict get $a Y,A,fall] 2]+[lindex [dict get $a Y,A,rise] 2])*1e15}]]
             }
+            seq {
+                # evaluate edge -> falling output rail; energy of one cycle
+                # (pre-charge, evaluate, capture of a data rail, discharge)
+                set a [dict get $r arcs $k]
+                set key [lindex [lsort [dict keys $a *,EVAL,rising_edge]] 0]
+                set d [format %.4f [expr {[lindex [dict get $a $key] 0]*1e9}]]
+                set o [lindex [split $key ,] 0]
+                set en 0.0
+                foreach kk [dict keys $a] {
+                    lassign [split $kk ,] oo rel ty
+                    if {$kk eq $key || ($rel eq "PRE_N" && $ty eq "falling_edge") || ($rel eq "DIS" && $ty eq "rising_edge" && $oo ne $o)} { set en [expr {$en + [lindex [dict get $a $kk] 2]}] }
+                }
+                set en [expr {$en + [lindex [dict get $a [lindex [lsort [dict keys $a *,capture]] 0]] 2]}]
+                set e [format %.2f [expr {$en*1e15}]]
+            }
+            phgen {
+                # clock -> EVAL rise; energy of one output cycle (every
+                # output's rise and fall, clock edges that switch none)
+                set a [dict get $r arcs $k]
+                set ck [dict get $r extra pg clock]
+                set d [format %.4f [expr {[lindex [dict get $a EVAL,$ck,rise] 0]*1e9}]]
+                set en 0.0
+                dict for {kk v} $a { if {![string match $ck,* $kk]} { set en [expr {$en + [lindex $v 2]}] } }
+                set np [dict get $r extra pg periods]
+                set en [expr {$en + $np*([lindex [dict get $a $ck,$ck,fall] 2] + [lindex [dict get $a $ck,$ck,rise] 2])}]
+                set e [format %.2f [expr {$en*1e15}]]
+            }
             dual {
                 set a [dict get $r arcs $k]
                 set fam [sim::family $c]
@@ -97,6 +124,28 @@ foreach corner {typ slow} {
     }
     append t "\n"
 }
+# the rail that stays high while the other evaluates (char::keep_check)
+append t "## The rail that stays high\n\n"
+append t "While one output rail evaluates, the other floats and dips (coupling from the falling rail, charge\n"
+append t "drawn into the pull-down nodes). Criterion (phases.md): never below VIH of shd_inv_x1 at the corner,\n"
+append t "and at least 80 % VDD when read, 0.1 ns before the evaluate phase ends. Worst case over every table\n"
+append t "point and cycle of each cell:\n\n"
+append t "| cell | corner | lowest V | % VDD | VIH V | margin V | at slew ns / load pF | rail (other evaluating) | lowest when read V |\n"
+append t "|---|---|---|---|---|---|---|---|---|\n"
+foreach c $cells {
+    foreach corner {typ slow} {
+        set f [shd::builddir char $corner $c.res]
+        if {![file exists $f]} continue
+        set r [string trim [shd::slurp $f]]
+        if {![dict exists $r extra dip]} continue
+        set dp [dict get $r extra dip]
+        set vdd [dict get [sim::corner $corner] vdd]
+        dict with dp {
+            append t "| $c | $corner | [format %.3f $min] | [format %.0f [expr {100*$min/$vdd}]] | [format %.3f $vih] | [format %.3f [expr {$min-$vih}]] | $slew / $load | $rail ($evaluating) | [format %.3f [dict get $r extra dip_read]] |\n"
+        }
+    }
+}
+append t "\n"
 append t [shd::slurp [file join [file dirname [info script]] phases.md]]
 shd::spit $out $t
 puts "report $out"

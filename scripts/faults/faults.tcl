@@ -49,15 +49,6 @@ proc flt::make {f} {
     variable cells; variable nodis
     lassign [info $f] good copy what
     set src [shd::celldir $good]
-    set dst [file join $cells $copy]
-    file delete -force $dst
-    file mkdir $dst
-    foreach ext {cdl v} {
-        set t [shd::slurp [file join $src $good.$ext]]
-        set n [regsub -all "\\m$good\\M" $t $copy t]
-        if {$n == 0} { shd::die "[file join $src $good.$ext]: no '$good' to rename" }
-        shd::spit [file join $dst $copy.$ext] $t
-    }
     set mag [shd::slurp [file join $src $good.mag]]
     switch -- $f {
         dff_rails {
@@ -66,10 +57,10 @@ proc flt::make {f} {
             set n2 [regsub -line {^(rlabel metal1 [-0-9 ]+ )Q_N$} $mag {\1Q} mag]
             set n3 [regsub -line {@QSWAP@$} $mag {Q_N} mag]
             if {$n1 != 1 || $n2 != 1 || $n3 != 1} { shd::die "$good.mag: expected one Q and one Q_N label" }
-            shd::spit [file join $dst $copy.mag] $mag
+            shd::cellcopy $good $copy $cells $mag
         }
         dff_nodis - inv_nodis {
-            shd::spit [file join $dst $copy.mag] $mag
+            set dst [shd::cellcopy $good $copy $cells $mag]
             set col [dict get $nodis $good]
             set gx [expr {0.855 + 0.51*$col}]
             # from the strip's left end to the gate's right edge: the gate and
@@ -87,11 +78,7 @@ proc flt::make {f} {
         }
     }
     # the same pipeline steps as a good cell (cell.tcl), on the copy
-    global env
-    set env(SHD_EXTRA_CELLS) $cells
-    foreach step {views ctx extract lvs} {
-        shd::run [file join $dst $step.log] tclsh [file join $shd::root scripts flow cell.tcl] $step $copy
-    }
+    shd::cellsteps $copy $cells {views ctx extract lvs}
     puts "fault $f: [string trim [shd::slurp [shd::builddir cells $copy lvs.txt]]]"
 }
 

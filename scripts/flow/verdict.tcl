@@ -6,6 +6,12 @@ source [file join [file dirname [info script]] .. lib results.tcl]
 source [file join [file dirname [info script]] .. sim simlib.tcl]
 set fails {}
 proc fail {msg} { lappend ::fails $msg }
+proc simverdict {c corner l} {
+    set r [res::sim $c $corner $l]
+    if {$r eq ""} { fail "$c: no $corner $l simulation"; return }
+    if {[dict get $r compared] == 0} { fail "$c $corner $l: no sample compared with the model" }
+    foreach f [dict get $r failures] { fail "$c $corner $l: $f" }
+}
 foreach c $argv {
     set b [shd::builddir cells $c]
     if {![file exists [file join $b draw.ok]]} { fail "$c: .mag does not regenerate from its drawing script" }
@@ -20,11 +26,19 @@ foreach c $argv {
         if {![dict exists $l $tool]} { fail "$c: no $tool LVS result" } elseif {[dict get $l $tool] ne "PASS"} { fail "$c: $tool LVS [dict get $l $tool]" }
     }
     if {[sim::family $c] in {tdpl sabl static}} {
+        # case loads for every logic cell; the dual-rail cells also ran with
+        # swapped and doubled loads, where the model must match just the same
+        set sets [expr {"Y_N" in [shd::cdlpins $c] ? {case swap double} : {case}}]
         foreach corner {typ slow} {
-            set r [res::sim $c $corner case]
-            if {$r eq ""} { fail "$c: no $corner simulation" ; continue }
-            foreach f [dict get $r failures] { fail "$c $corner: $f" }
+            foreach l $sets { simverdict $c $corner $l }
         }
+    }
+}
+# the kit's cells of the energy report's baseline: their benches compare the
+# outputs with the kit's own Verilog model as ours do
+foreach {fn cs} $sim::baseline {
+    foreach kc [lsearch -all -inline -glob $cs sg13g2_*] {
+        foreach corner {typ slow} { simverdict $kc $corner case }
     }
 }
 set a [res::drc [shd::builddir array drc.txt]]

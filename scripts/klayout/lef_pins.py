@@ -5,8 +5,11 @@ Usage: python lef_pins.py LIB.lef OUT.txt CELL.gds...
 For every MACRO of LIB.lef that has a GDS among the arguments, every PIN's
 Metal1 and Metal2 RECTs (their union per layer) must equal the cell's metal
 of that net in the GDS: the Metal1 pin shape (8/2) carrying the pin's label
-(8/25 text), grown through everything connected to it (Metal1, Via1,
-Metal2, Cont, GatPoly, source/drain Activ).  The macro SIZE must equal the
+(8/25 text), grown through everything connected to it (Metal1..Metal5 and
+the vias between them, Cont, GatPoly, source/drain Activ).  The net's
+Metal3..Metal5 (the flip-flop's and the phase generator's inner phase
+wiring) is not part of the pin (scripts/lef/merge.tcl) but must lie inside
+the macro's OBS of that layer, or a router would run over it.  The macro SIZE must equal the
 cell's prBoundary (189/4).  A pin moved, grown, shrunk or missing on either
 side is a mismatch.
 OUT: one line per cell, "<cell> ok" or "<cell> FAIL <what>".  Exit 1 on any
@@ -35,7 +38,18 @@ def parse_lef(path):
                 if rm:
                     rects.append((layer, [float(v) for v in rm.groups()]))
             pins[p.group(1)] = rects
-        macros[name] = (tuple(float(v) for v in size.groups()) if size else None, pins)
+        obs = []
+        o = re.search(r"^  OBS\n(.*?)^  END$", body, re.M | re.S)
+        if o:
+            layer = None
+            for line in o.group(1).splitlines():
+                lm = re.match(r"\s*LAYER (\S+) ;", line)
+                if lm:
+                    layer = lm.group(1)
+                rm = re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", line)
+                if rm:
+                    obs.append((layer, [float(v) for v in rm.groups()]))
+        macros[name] = (tuple(float(v) for v in size.groups()) if size else None, pins, obs)
     return macros
 
 
@@ -56,7 +70,7 @@ def main():
             lines.append(f"{name} FAIL no MACRO in {lef}")
             bad += 1
             continue
-        size, pins = macros[name]
+        size, pins, obs = macros[name]
         dbu = ly.dbu
         errs = []
         lb = ly.find_layer(189, 4)
@@ -71,9 +85,13 @@ def main():
                     r += db.Region(top.begin_shapes_rec(li))
             return r.merged()
         L = {"M1": reg((8, 0), (8, 2)), "V1": reg((19, 0)), "M2": reg((10, 0), (10, 2)),
+             "V2": reg((29, 0)), "M3": reg((30, 0), (30, 2)), "V3": reg((49, 0)),
+             "M4": reg((50, 0), (50, 2)), "V4": reg((66, 0)), "M5": reg((67, 0), (67, 2)),
              "CO": reg((6, 0)), "PO": reg((5, 0))}
         L["SD"] = (reg((1, 0)) - L["PO"]).merged()
-        conns = [("M1", "V1"), ("V1", "M2"), ("M1", "CO"), ("CO", "PO"), ("CO", "SD")]
+        conns = [("M1", "V1"), ("V1", "M2"), ("M2", "V2"), ("V2", "M3"), ("M3", "V3"),
+                 ("V3", "M4"), ("M4", "V4"), ("V4", "M5"),
+                 ("M1", "CO"), ("CO", "PO"), ("CO", "SD")]
         pinshapes = reg((8, 2))
         lt = ly.find_layer(8, 25)
         texts = []
@@ -96,7 +114,13 @@ def main():
                     net[a_] = net[a_].merged(); net[b_] = net[b_].merged()
                 if sum(r.count() for r in net.values()) == n0:
                     break
-            gds_pins[t] = {"Metal1": net["M1"], "Metal2": net["M2"]}
+            gds_pins[t] = {f"Metal{i}": net[f"M{i}"] for i in range(1, 6)}
+        obsr = {f"Metal{i}": db.Region() for i in range(1, 6)}
+        for layer, (x1, y1, x2, y2) in obs:
+            if layer in obsr:
+                obsr[layer].insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
+        for k in obsr:
+            obsr[k].merge()
         for p, rects in pins.items():
             lr = {"Metal1": db.Region(), "Metal2": db.Region()}
             for layer, (x1, y1, x2, y2) in rects:
@@ -107,9 +131,13 @@ def main():
             if p not in gds_pins:
                 errs.append(f"pin {p}: no labelled Metal1 pin shape in the GDS")
                 continue
-            for layer in ("Metal1", "Metal2"):
+            for layer in lr:
                 if not (lr[layer].merged() ^ gds_pins[p][layer]).is_empty():
                     errs.append(f"pin {p} {layer}: LEF {lr[layer].merged().bbox()} vs GDS net {gds_pins[p][layer].bbox()}")
+            for layer in ("Metal3", "Metal4", "Metal5"):
+                left = gds_pins[p][layer] - obsr[layer]
+                if not left.is_empty():
+                    errs.append(f"pin {p} {layer}: GDS net {left.bbox()} not covered by the LEF OBS")
         for p in gds_pins:
             if p not in pins:
                 errs.append(f"GDS pin {p} missing from the LEF")

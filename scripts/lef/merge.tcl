@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # merge.tcl -- the library LEF from per-cell LEFs Magic writes
 # (build/views/cells/<c>.lef, scripts/lef/cell_lef.tcl: pins with every
-# Metal1/Metal2 shape connected to them).
+# metal shape connected to them; the Metal1/Metal2 ones stay in the pin, the
+# rest go to OBS), plus the via cuts of each cell's GDS
+# (build/cells/<c>/<c>.gds, scripts/lef/cuts.py) as OBS: Magic writes no
+# cut layer, and a router blind to the cells' Via1 drops its own onto them.
 # Usage: tclsh merge.tcl OUT.lef CELL...
 #
 # The library LEF defines the kit's row site (CoreSite, 0.48 x 3.78, SYMMETRY
@@ -25,26 +28,50 @@ proc expect_class {c} {
 }
 proc near {a b} { expr {abs($a-$b) < 1e-6} }
 
+# via cuts of every cell (Magic writes none): OBS, from the cells' GDS
+set cuts {}
+set gds [lmap c $cells { shd::builddir cells $c $c.gds }]
+foreach g $gds { if {![file exists $g]} { shd::die "$g: no GDS of the cell (make its views first)" } }
+if {[catch {exec [shd::kitpy] [file join $shd::root scripts lef cuts.py] {*}$gds} txt]} { shd::die "scripts/lef/cuts.py: $txt" }
+foreach line [split $txt \n] {
+    if {[llength $line] != 6} continue
+    lassign $line c l x1 y1 x2 y2
+    if {![dict exists $cuts $c $l]} { dict set cuts $c $l {} }
+    dict set cuts $c $l [linsert [dict get $cuts $c $l] end "        RECT $x1 $y1 $x2 $y2 ;"]
+}
+
 set body ""
 foreach c $cells {
     set f [shd::builddir views cells $c.lef]
     set txt [shd::slurp $f]
     if {![regexp "(?w)^MACRO $c\$.*?^END $c\$" $txt macro]} { shd::die "$f: no MACRO $c ... END $c" }
-    # GatPoly is no routing layer: Magic's GatPoly pin shapes go to OBS
-    set poly {}
+    # Pin ports keep their Metal1/Metal2 shapes (where the router lands);
+    # the net's GatPoly (no routing layer) and its Metal3 and above (the
+    # flip-flop's and the phase generator's internal phase wiring) go to
+    # OBS: with those in the ports TritonRoute's pin access took 240 s on
+    # the flip-flop alone, 10 s without, and the router must not use a
+    # cell's inner wiring as a path anyway.
+    set toobs {}
     set lines {}
-    set inpin 0; set skip 0
+    set inpin 0; set skip ""
     foreach line [split $macro \n] {
         if {[regexp {^  PIN } $line]} { set inpin 1 }
         if {[regexp {^  END } $line]} { set inpin 0 }
-        if {$inpin && [regexp {^\s+LAYER (\S+) ;} $line -> l]} { set skip [expr {$l eq "GatPoly"}] ; if {$skip} continue }
-        if {$inpin && [regexp {^\s+END$} $line]} { set skip 0 }
-        if {$skip} { lappend poly $line; continue }
+        if {$inpin && [regexp {^\s+LAYER (\S+) ;} $line -> l]} {
+            set skip [expr {$l ni {Metal1 Metal2} ? $l : ""}]
+            if {$skip ne ""} continue
+        }
+        if {$inpin && [regexp {^\s+END$} $line]} { set skip "" }
+        if {$skip ne ""} { dict lappend toobs $skip $line; continue }
         lappend lines $line
     }
     set macro [join $lines \n]
-    if {$poly ne ""} {
-        set add "      LAYER GatPoly ;\n[join $poly \n]\n"
+    set add ""
+    dict for {l rs} $toobs { append add "      LAYER $l ;\n[join $rs \n]\n" }
+    if {[dict exists $cuts $c]} {
+        dict for {l rs} [dict get $cuts $c] { append add "      LAYER $l ;\n[join $rs \n]\n" }
+    }
+    if {$add ne ""} {
         if {[regexp {(?n)^  OBS$} $macro]} {
             regsub {(?n)^  OBS\n} $macro "  OBS\n$add" macro
         } else {

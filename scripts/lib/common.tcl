@@ -99,3 +99,34 @@ proc shd::cdlpins {c} {
     }
     die "$cdl: no .SUBCKT $c line"
 }
+
+# A copy of a good cell under another name, for a check that must fail on it
+# (planted faults, scripts/faults; damaged copies, tests/damage.tcl):
+# ROOT/COPY/ gets the good cell's .cdl and .v renamed to COPY and the given
+# .mag text (the damage already applied, or applied after).  Returns the
+# copy's folder.  Never written under cells/.
+proc shd::cellcopy {good copy root mag} {
+    set src [celldir $good]
+    set dst [file join $root $copy]
+    file delete -force $dst
+    file mkdir $dst
+    foreach ext {cdl v} {
+        set f [file join $src $good.$ext]
+        if {$ext eq "v" && ![file exists $f]} continue
+        set t [slurp $f]
+        if {[regsub -all "\\m$good\\M" $t $copy t] == 0} { die "$f: no '$good' to rename" }
+        spit [file join $dst $copy.$ext] $t
+    }
+    spit [file join $dst $copy.mag] $mag
+    return $dst
+}
+# Run the per-cell pipeline steps (scripts/flow/cell.tcl) on a copy made by
+# shd::cellcopy into DIR: SHD_EXTRA_CELLS points shd::celldir at DIR; the copy's
+# build files land in build/cells/COPY/ beside the good cell's.
+proc shd::cellsteps {copy dir steps} {
+    global env
+    set env(SHD_EXTRA_CELLS) $dir
+    foreach step $steps {
+        run [file join $dir $copy $step.log] tclsh [file join $shd::root scripts flow cell.tcl] $step $copy
+    }
+}

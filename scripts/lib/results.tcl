@@ -31,3 +31,14 @@ proc res::sim {cell corner loads} {
     if {![file exists $f]} { return {} }
     return [string trim [shd::slurp $f]]
 }
+# Cell area (um^2) from the SIZE of a LEF macro (our cells' own LEF, or the
+# kit's library LEF); empty if the file or macro is missing
+proc res::lefarea {file macro} {
+    if {![file exists $file]} { return "" }
+    set m ""
+    foreach line [split [shd::slurp $file] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> m]} continue
+        if {$m eq $macro && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)} $line -> w h]} { return [expr {$w*$h}] }
+    }
+    return ""
+}

@@ -422,22 +422,67 @@ proc L::flush {} {
     foreach r $late { box values {*}[lmap v [lrange $r 1 4] {shd::g $v}]; paint [lindex $r 0] }
     set late {}
 }
-# Metal1 pin of a net: a 0.21 x 0.30 landing of plain Metal1 touching one of
-# the net's via or contact pads (above or below it, never over a cut, so the
-# label covers Metal1 only), the first place the checks accept.
+# Metal1 pin of a net: a 0.21 x 0.30 landing of plain Metal1 joined to one
+# of the net's via or contact pads (above or below it, never over a cut, so
+# the label covers Metal1 only), the first place the checks accept.  A
+# router lands a Via1 on the net's Metal1 and needs Metal2 there: a landing
+# is accepted only if somewhere on the Metal1 it makes (pad and landing) a
+# Via1 fits with a Metal2 pad of minimum area around it (L::m2room).  The
+# flip-flop's data pins once sat under three Metal2 tracks and had no
+# access point.  Landings right beside the pad are tried first, then ones
+# moved away from it in 0.05 steps, Metal1 filling the gap.
 proc L::pin {net class} {
     variable pads
+    set tried 0
     foreach p [dict get $pads $net] {
         lassign $p x1 y1 x2 y2
-        foreach r [list [list $x1 $y2 $x2 [expr {$y2+0.30}]] [list $x1 [expr {$y1-0.30}] $x2 $y1]] {
-            set c [list [concat metal1 $net $r]]
-            if {[conflicts $c] eq ""} {
-                lappend L::shapes [concat metal1 $net $r]
-                shd::pin $net {*}$r $class
-                return
+        set ys [list $y2 [expr {$y1-0.30}]]
+        for {set k 1} {$k <= 10} {incr k} {
+            lappend ys [expr {$y1-0.30-0.05*$k}] [expr {$y2+0.05*$k}]
+        }
+        foreach ya $ys {
+            set r [list $x1 $ya $x2 [expr {$ya+0.30}]]
+            set lo [expr {min($ya,$y1)}]; set hi [expr {max($ya+0.30,$y2)}]
+            set m1 [list metal1 $net $x1 $lo $x2 $hi]
+            incr tried
+            if {[conflicts [list $m1]] ne ""} continue
+            set ok 0
+            for {set yv [expr {$lo+0.15}]} {$yv <= $hi-0.15+1e-6} {set yv [expr {$yv+0.05}]} {
+                if {[m2room $net [expr {($x1+$x2)/2}] $yv]} { set ok 1; break }
+            }
+            if {!$ok} continue
+            lappend L::shapes $m1
+            shd::rect metal1 {*}[lrange $m1 2 5]
+            shd::pin $net {*}$r $class
+            return
+        }
+    }
+    error "$net: no pin landing beside its pads with room for a Via1 and a Metal2 pad of minimum area ($tried places tried)"
+}
+# Room for a router's Via1 at (x, y) and a Metal2 pad of minimum area over
+# it (0.144: 0.20 x 0.72, 0.30 x 0.48 or 0.40 x 0.36, either way round, the
+# via at its centre, an end or a corner), inside the cell: no other net's
+# Metal2 or Via1 within the spacing.  Same-net shapes do not count.
+proc L::m2room {net x y} {
+    set via [list via1 $net [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]]
+    if {[others [conflicts [list $via]]]} { return 0 }
+    foreach wh {{0.20 0.72} {0.72 0.20} {0.30 0.48} {0.48 0.30} {0.40 0.36} {0.36 0.40}} {
+        lassign $wh w h
+        set sx [expr {$w/2-0.10}]; set sy [expr {$h/2-0.10}]
+        foreach dx [list 0 -$sx $sx] {
+            foreach dy [list 0 -$sy $sy] {
+                set r [list [expr {$x+$dx-$w/2}] [expr {$y+$dy-$h/2}] [expr {$x+$dx+$w/2}] [expr {$y+$dy+$h/2}]]
+                # inside the cell: beyond its edges lies a neighbour's Metal2
+                lassign $r a b c d
+                if {$a < -1e-6 || $c > $shd::W+1e-6 || $b < -1e-6 || $d > $shd::H+1e-6} continue
+                if {![others [conflicts [list [concat metal2 $net $r]]]]} { return 1 }
             }
         }
     }
-    error "$net: no room for a pin landing beside any of its pads"
+    return 0
 }
-
+# any conflict with another net (same-net notches do not bar a pad)
+proc L::others {bad} {
+    foreach b $bad { if {![string match "*(same net*" $b]} { return 1 } }
+    return 0
+}

@@ -37,7 +37,7 @@ proc shd::rect {layer x1 y1 x2 y2} {
     variable deferred
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    if {$layer in {ndc pdc pc psc nsc via1}} {
+    if {$layer in {ndc pdc pc psc nsc via1 via2}} {
         lappend deferred [list $layer $x1 $y1 $x2 $y2]
         return
     }
@@ -148,6 +148,15 @@ proc shd::via1 {x y {dir v}} {
     }
 }
 
+# Metal3 wire (horizontal), and a Via2 at (x,y) with its Metal2/Metal3
+# pads (0.05 on the long side: Metal2 vertical, Metal3 horizontal).
+proc shd::m3h {y x1 x2 {w 0.20}} { rect metal3 $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
+proc shd::m3pad {x y} {
+    rect via2 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
+    rect metal2 [expr {$x-0.10}] [expr {$y-0.15}] [expr {$x+0.10}] [expr {$y+0.15}]
+    rect metal3 [expr {$x-0.15}] [expr {$y-0.10}] [expr {$x+0.15}] [expr {$y+0.10}]
+}
+
 # Declare a Metal1 pin on the rectangle; ports are numbered in call order.
 #   class: input|output|inout ; use: signal|power|ground|clock
 proc shd::pin {pname x1 y1 x2 y2 class {use signal}} {
@@ -161,6 +170,26 @@ proc shd::pin {pname x1 y1 x2 y2 class {use signal}} {
     port use $use
     if {$use eq "power" || $use eq "ground"} { port shape abutment }
     select clear
+}
+
+# The row template keeps every shape but the nwell inside the cell's side
+# edges (a neighbour abuts there), NMOS Activ 0.11 and PMOS Activ PSIDE in
+# (its derived pSD then stays 0.155 in).  A drawing that breaks it stops here.
+proc shd::edges {} {
+    variable W; variable H; variable PSIDE; variable name
+    set bad {}
+    foreach {types m} [list metal1,metal2,metal3,metal4,metal5,poly 0 ndiff,nfet,ndc 0.11 pdiff,pfet,pdc $PSIDE] {
+        box values -50 -50 [expr {$W+50}] [expr {$H+50}]
+        select clear
+        select area $types
+        set bb [select bbox]
+        set none [expr {[lindex [what -list] 0] eq ""}]
+        select clear
+        if {$none} continue
+        lassign $bb x1 - x2
+        if {$x1 < $m - 1e-6 || $x2 > $W - $m + 1e-6} { lappend bad "$types spans x $x1..$x2 (cell 0..$W, margin $m)" }
+    }
+    if {$bad ne ""} { error "$name: shapes outside the cell's edges: [join $bad {; }]" }
 }
 
 # Where finish saves: draw.tcl redefines this to honour OUTDIR.
@@ -177,6 +206,7 @@ proc shd::finish {outdir {lefclass "CORE"}} {
     set deferred {}
     pin VDD 0 [expr {$H-0.22}] $W [expr {$H+0.22}] inout power
     pin VSS 0 -0.22 $W 0.22 inout ground
+    edges
     box values 0 0 $W $H
     property FIXED_BBOX [box values]
     property LEFclass $lefclass

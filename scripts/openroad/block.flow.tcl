@@ -39,6 +39,7 @@ proc cdls {cells} { lmap c $cells { file join [shd::celldir $c] $c.cdl } }
 
 switch -- $step {
     netlist {
+        file delete -force [file join $b times.txt]
         shd::run [file join $b netlist.log] tclsh [file join $shd::root tests cases block_gen.tcl] $b {*}$cells
     }
     route {
@@ -48,9 +49,29 @@ switch -- $step {
         set env(BLK_SDC) [file join $b shd_block.sdc]
         set env(BLK_LIBS) $libs
         set env(BLK_CDLS) [cdls $cells]
-        file delete -force [file join $b stats.txt]
-        shd::run [file join $b route.log] openroad -exit -no_init [file join $M openroad block.tcl]
-        if {![file exists [file join $b stats.txt]]} { shd::die "OpenROAD wrote no stats, see [file join $b route.log]" }
+        # nothing of an earlier route may outlive a failed one (the verdict
+        # reads these files)
+        foreach f {stats.txt route_error.txt shd_block.def shd_block.cdl shd_block_routed.v shd_block.spef
+                   shd_block.gds shd_block_flat.gds drc.txt lvs.txt sta.txt drt.rpt} {
+            file delete -force [file join $b $f]
+        }
+        # two threads: TritonRoute's pin access on the large cells is most
+        # of the route time, and CI has two cores
+        set log [file join $b route.log]
+        shd::run_any $log openroad -threads 2 -exit -no_init [file join $M openroad block.tcl]
+        if {![file exists [file join $b stats.txt]]} {
+            # a pin the router cannot reach is a cell layout matter: name it
+            set t [shd::slurp $log]
+            set why {}
+            foreach {- i p m} [regexp -all -inline {No access point for (\S+)/(\S+) \((\S+)\)} $t] { lappend why "$m pin $p (instance $i) has no access point" }
+            foreach {- i m} [regexp -all -inline {No valid pattern for unique instance (\S+), master is (\S+)\.} $t] { lappend why "$m (instance $i): no combination of pin access points" }
+            set msg "OpenROAD wrote no stats, see $log"
+            foreach line [split $t \n] { if {[regexp {^\[ERROR} $line]} { set msg "$log: $line"; break } }
+            if {$why ne ""} { set msg "$log: the router cannot reach [join $why {; }] (cell layout: cells/<cell>/<cell>.tcl)" }
+            shd::spit [file join $b route_error.txt] "[string map [list $shd::root/ {}] $msg]\n"
+            logtime route
+            shd::die $msg
+        }
         # OpenROAD's step times go into times.txt next to ours
         foreach line [split [shd::slurp [file join $b steps.txt]] \n] {
             if {[llength $line] == 2} { set ::t0 [expr {[clock milliseconds] - int([lindex $line 1]*1000)}]; logtime "or_[lindex $line 0]" }

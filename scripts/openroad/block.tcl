@@ -8,7 +8,7 @@
 #   BLK_V     gate-level Verilog of shd_block, BLK_SDC its constraints
 #   BLK_LIBS  "typ.lib slow.lib" (timing corners typ and slow)
 #   BLK_CDLS  our cell schematics, for write_cdl
-# Writes BLK_DIR/shd_block.def, .cdl, _routed.v, shd_block_<corner>.spef, drt.rpt,
+# Writes BLK_DIR/shd_block.def, .cdl, _routed.v, shd_block.spef, drt.rpt,
 # steps.txt (step name, seconds), stats.txt (area, utilisation, wirelength,
 # routing DRC count, worst slack per corner).
 set t_all [clock milliseconds]
@@ -27,11 +27,15 @@ set techlef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set rcx $env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 set fails {}
 
-# --- latch-up: LU.a/LU.b allow 20 um from N+/P+ Activ to a tie.  Taps at a
-# row pitch of TAP_PITCH put every point of a row within TAP_PITCH/2 of a tap
-# (plus the tap's own width), well inside 20 um; rows start and end on a tap.
-set TAP_PITCH 20.0
-
+# --- latch-up: LU.a/LU.b allow 20 um from N+/P+ Activ to a tie, and our
+# cells are tapless.  tapcell puts shd_tap at both row ends and, in a
+# checkerboard, one tap every 2*TAP_DIST along a row (alternate rows shifted
+# by TAP_DIST).  TAP_DIST is the largest site multiple that keeps the middle
+# of a gap within LU_MAX - 0.5 um of a tap's tie Activ (0.5 for tapcell's
+# rounding); that leaves a 37.44 um gap, room for the widest cell (the phase
+# generator).  The tapcell step checks both on the taps as placed.
+set LU_MAX 20.0
+set TAP_INSET 0.30   ;# shd_tap's tie Activ starts 0.30 inside its edges
 step read {
     read_lef $techlef
     read_lef $env(BLK_LEF)
@@ -49,17 +53,24 @@ step read {
 }
 
 step floorplan {
-    # square core sized for 35% utilisation of the logic cells, at least
-    # 40 um a side (room for taps, fill and a PDN of a few straps); 10 um
-    # around it for the ring and the pins
+    # core sized for 35% utilisation of the logic cells, at least 40 um
+    # high and wide enough for one tap gap of the widest cell (plus the two
+    # end taps and one more tap); 10 um around it for the ring and the pins
     set a 0.0
     set u [[ord::get_db_block] getDbUnitsPerMicron]
+    set wmax 0.0
+    set tap [[ord::get_db] findMaster shd_tap]
+    if {$tap eq "NULL"} { error "block.tcl: no shd_tap master in $env(BLK_LEF)" }
+    set wtap [expr {[$tap getWidth]/double($u)}]
     foreach inst [[ord::get_db_block] getInsts] {
         set m [$inst getMaster]
         set a [expr {$a + [$m getWidth]*[$m getHeight]/double($u*$u)}]
+        set wmax [expr {max($wmax, [$m getWidth]/double($u))}]
     }
+    # gap = 2*TAP_DIST - wtap; (gap/2 + TAP_INSET) <= LU_MAX - 0.5
+    set ::TAP_DIST [expr {floor((2*($::LU_MAX - 0.5 - $::TAP_INSET) + $wtap)/2/0.48)*0.48}]
     set side [expr {max(40.0, sqrt($a/0.35))}]
-    set w [expr {ceil($side/0.48)*0.48}]
+    set w [expr {ceil(max($side, 2*$::TAP_DIST + 3*$wtap)/0.48)*0.48}]
     set h [expr {ceil($side/3.78)*3.78}]
     set x0 10.08; set y0 11.34
     initialize_floorplan -site CoreSite \
@@ -71,10 +82,33 @@ step floorplan {
     make_tracks Metal4 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
     make_tracks Metal5 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
     place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 1.0
+    set ::WMAX $wmax
+    set ::WTAP $wtap
 }
 
 step tapcell {
-    tapcell -tapcell_master shd_tap -endcap_master shd_tap -distance [expr {$TAP_PITCH/2}]
+    tapcell -tapcell_master shd_tap -endcap_master shd_tap -distance $TAP_DIST
+    # the gaps between taps, per row: the widest must hold the widest cell,
+    # and no point of any gap may be further than LU_MAX from a tie
+    set u [[ord::get_db_block] getDbUnitsPerMicron]
+    set rows {}
+    foreach i [[ord::get_db_block] getInsts] {
+        if {[[$i getMaster] getName] ne "shd_tap"} continue
+        lassign [$i getLocation] x y
+        dict lappend rows $y [expr {$x/double($u)}]
+    }
+    set widest 0.0; set far 0.0
+    dict for {y xs} $rows {
+        set xs [lsort -real $xs]
+        foreach l [lrange $xs 0 end-1] r [lrange $xs 1 end] {
+            set g [expr {$r - $l - $WTAP}]
+            set widest [expr {max($widest, $g)}]
+            set far [expr {max($far, $g/2 + $TAP_INSET)}]
+        }
+    }
+    puts "block: taps every [format %.2f [expr {2*$TAP_DIST}]] um, widest gap [format %.2f $widest] um, farthest Activ [format %.2f $far] um from a tie"
+    if {$widest < $WMAX - 1e-6} { error "block.tcl: widest tap gap $widest um < widest cell $WMAX um" }
+    if {$far > $LU_MAX} { error "block.tcl: a tap gap leaves Activ [format %.2f $far] um from a tie (LU.a/LU.b: $LU_MAX)" }
 }
 
 step pdn {
@@ -82,10 +116,16 @@ step pdn {
     add_global_connection -net VSS -pin_pattern {^VSS$} -ground
     global_connect
     set_voltage_domain -power VDD -ground VSS
+    # A ring outside the core (Metal4 sides, Metal5 top and bottom) feeds
+    # the Metal1 rails from both row ends.  No straps cross the core: the
+    # flip-flop and the phase generator use Metal2-Metal4 inside the cell,
+    # and a strap placed before the cells lands on them (a Metal4 strap over
+    # the flip-flop's DIS shorted it to VSS; neither the placer nor the
+    # router sees fixed-on-fixed overlaps).  A rail is fed within half a
+    # core width (< 25 um) of the ring; the block draws microamps.
     define_pdn_grid -name core -pins {Metal5}
     add_pdn_ring -grid core -layers {Metal4 Metal5} -widths {1.2} -spacings {0.6} -core_offsets {1.5}
     add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins -extend_to_core_ring
-    add_pdn_stripe -grid core -layer Metal4 -width 0.8 -pitch 12.0 -offset 4.0 -extend_to_core_ring
     add_pdn_connect -grid core -layers {Metal1 Metal4}
     add_pdn_connect -grid core -layers {Metal4 Metal5}
     pdngen
@@ -103,7 +143,7 @@ step global_route {
 }
 
 step detailed_route {
-    detailed_route -output_drc $dir/drt.rpt -verbose 0 -droute_end_iter 64
+    detailed_route -output_drc $dir/drt.rpt -verbose 1 -droute_end_iter 64
 }
 
 step fill {

@@ -43,31 +43,206 @@ foreach c $cells {
 shd::spit [file join $rep lvs.md] $t
 
 # --- energy ----------------------------------------------------------------
+# issue 3: TDPL beside SABL and the kit's static CMOS cells of the same
+# function (sim::baseline), then the load sensitivity; every number is read
+# from build/ (published figures are quoted, with their file, as such)
 proc f {x {d 3}} { format %.${d}f $x }
-set t "# Energy per cycle, extracted netlists\n\n"
-append t "Bench (scripts/sim/bench.tcl): every input transition (de Bruijn sequence), each input pair driven\n"
-append t "by a real driver of the same style and two shd_inv_x1; energy from the supply of the cell under\n"
-append t "test only, integrated over each [f $sim::T 1] ns cycle. Loads: *case* = asserted rail Y 4 fF to VDD +\n"
-append t "1.5 fF to VSS, negated rail Y_N 0.5 fF + 1 fF (the flip-flop paper's case study); *swap* = the two\n"
-append t "rails' loads exchanged; *double* = all doubled. typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.\n"
-append t "NED = (Emax-Emin)/Emax, NSD = sigma/mean, dE = Emax-Emin. These are comparisons, not pass marks.\n"
-append t "Delay: data-to-output (last input rail rising to the falling output rail, 50%).\n\n"
+proc pct {x} { f [expr {100*$x}] 2 }
+proc ratio {a b {d 1}} { if {$b == 0} { return - }; format %.${d}f [expr {double($a)/$b}] }
+proc area {c} {
+    if {[sim::family $c] eq "kit"} { return [res::lefarea [sim::kitref lef] $c] }
+    res::lefarea [shd::builddir cells $c $c.lef] $c
+}
+proc style {c} { dict get {tdpl TDPL sabl SABL static static kit {kit static CMOS}} [sim::family $c] }
+# total load (fF) on each output node of a load set, from sim::loads itself
+proc loadsum {kind} {
+    set s {y 0.0 y_n 0.0}
+    foreach line [split [sim::loads $kind y y_n] \n] {
+        lassign $line - node - v
+        dict set s $node [expr {[dict get $s $node] + [string trimright $v f]}]
+    }
+    return $s
+}
+# mean energy of the transitions grouped by the value they end in
+proc byfinal {r} {
+    set g {}
+    foreach {tr e} [dict get $r transitions] { dict lappend g [lindex [split $tr >] 1] $e }
+    set out {}
+    foreach v [lsort -integer [dict keys $g]] {
+        set es [dict get $g $v]
+        dict set out $v [expr {[tcl::mathop::+ {*}$es]/double([llength $es])}]
+    }
+    return $out
+}
+set vt [dict get [sim::corner typ] vdd]
+set t "# Energy per cycle: TDPL beside SABL and the kit's static CMOS\n\n"
+append t "Bench (scripts/sim/bench.tcl): every input transition (de Bruijn sequence), energy from the supply of the\n"
+append t "cell under test only, integrated cycle by cycle. Our cells: extracted netlists (Magic, C only), each input\n"
+append t "pair driven by a real driver of the same style and two shd_inv_x1, [f $sim::T 1] ns cycle. Kit cells: the kit's\n"
+append t "*schematic* netlists (libs.ref/sg13g2_stdcell/spice, no layout parasitics), each input driven by an extracted\n"
+append t "shd_inv_x1, 2 ns cycle, on their one output the asserted-rail case load (4 fF to VDD + 1.5 fF to VSS), sampled\n"
+append t "outputs compared with the kit's Verilog model. Case loads of the dual-rail cells: asserted rail Y 4 fF to\n"
+append t "VDD + 1.5 fF to VSS, negated rail Y_N 0.5 fF + 1 fF (the flip-flop paper's case study).\n"
+append t "typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C. dE = Emax-Emin, NED = dE/Emax, NSD = sigma/mean.\n"
+append t "Area: LEF SIZE (ours: build/cells/<c>/<c>.lef; kit: sg13g2_stdcell.lef). Delay: ours, last input rail rising\n"
+append t "to the falling output rail (inputs arrive after EVAL/CLK: the evaluate delay); kit, input edge to output\n"
+append t "edge, both directions; all at 50 %. Comparisons, not pass marks.\n\n"
+append t "## Case loads\n\n"
+append t "| function | cell | style | corner | mean fJ | Emin fJ | Emax fJ | dE fJ | NED % | NSD % | area um2 | delay ps |\n"
+append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+foreach {fn cs} $sim::baseline {
+    foreach corner {typ slow} {
+        foreach c $cs {
+            set a [area $c]
+            if {$a eq ""} { set a - } else { set a [f $a 2] }
+            set r [res::sim $c $corner case]
+            if {$r eq ""} { append t "| $fn | $c | [style $c] | $corner | not run | | | | | | $a | |\n"; continue }
+            append t "| $fn | $c | [style $c] | $corner | [f [dict get $r emean]] | [f [dict get $r emin]] | [f [dict get $r emax]] |"
+            append t " [f [dict get $r de]] | [pct [dict get $r ned]] | [pct [dict get $r nsd]] | $a | [f [dict get $r delay] 0] |\n"
+        }
+    }
+}
+append t "\nKit cells: energy from the cell's own supply only; a negative cycle is charge the input gates push back\n"
+append t "into it (the drivers pay for it), so Emin < 0 and NED > 100 %: read dE and mean there.\n\n"
+append t "TDPL against SABL, case loads (ratios of the figures above):\n\n"
+append t "| function | corner | mean TDPL/SABL | area TDPL/SABL | dE SABL/TDPL | NED SABL/TDPL | NSD SABL/TDPL |\n"
+append t "|---|---|---|---|---|---|---|\n"
+foreach {fn cs} $sim::baseline {
+    lassign $cs td sb
+    foreach corner {typ slow} {
+        set rt [res::sim $td $corner case]; set rs [res::sim $sb $corner case]
+        if {$rt eq "" || $rs eq ""} continue
+        set at [area $td]; set as [area $sb]
+        set ar -
+        if {$at ne "" && $as ne ""} { set ar "[ratio $at $as 2] (+[f [expr {100*($at/$as-1)}] 0] %)" }
+        append t "| $fn | $corner | [ratio [dict get $rt emean] [dict get $rs emean] 2] | $ar |"
+        foreach k {de ned nsd} { append t " [ratio [dict get $rs $k] [dict get $rt $k]] |" }
+        append t "\n"
+    }
+}
+append t "\nPlots: `build/report/energy_typ.png`, `build/report/energy_slow.png` (histogram of the energies per\n"
+append t "transition, TDPL beside SABL per function, one energy scale, as the paper's case-study histogram; not committed).\n\n"
+
+append t "## Published figures (quoted, not ours)\n\n"
+append t "| source | figure | value |\n|---|---|---|\n"
+set p0 "../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper)"
+set p1 "../shared/refs/001_8546137bf9043baf.txt (Razafindraibe et al., dual-rail analysis)"
+foreach {src fig val} [list \
+    $p0 "process, clock" "180 nm CMOS (its text also gives L = 65 nm), 100 MHz" \
+    $p0 "TDPL area over SABL, NAND/AND" "+16 %" \
+    $p0 "TDPL mean energy over SABL, basic gates" "almost 2x (stated in words, no table in the text)" \
+    $p0 "case-study loads" "asserted 4 fF to VDD + 1.5 fF to VSS, negated 0.5 fF + 1 fF" \
+    $p0 "case study (Serpent S-box slice), Max(E) / Min(E)" "1305.53 (printed 130553), 1307.25, 1306.32, 1308.50 / 1302.44, 1305.00, 1303.12, 1306.30" \
+    $p0 "case study NSD" "0.4 %, 0.3 %, 0.6 %, 0.4 % (columns labelled existing/modified twice; the text file does not say which pair is SABL)" \
+    $p0 "case study, NED and NSD of SABL over TDPL" "more than 10x" \
+    $p1 "SABL AND2/XOR2 load imbalance still robust (Ri = 2, 130 nm)" "C1/C2 > 0.7 (our case loads: [f [expr {[dict get [loadsum case] y_n]/[dict get [loadsum case] y]}] 2])" \
+    ] { append t "| $src | $fig | $val |\n" }
+append t "\n"
+
+append t "## Load sensitivity: case, swap, double\n\n"
+append t "*swap* = the two rails' loads exchanged; *double* = every load doubled.\n\n"
 append t "| cell | corner | loads | mean fJ | Emin fJ | Emax fJ | dE fJ | NED % | NSD % | delay ps |\n"
 append t "|---|---|---|---|---|---|---|---|---|---|\n"
 foreach c $cells {
     if {[sim::family $c] ni {tdpl sabl}} continue
+    if {[res::sim $c typ swap] eq "" && [res::sim $c slow swap] eq ""} continue   ;# sequential cells: case only
     foreach corner {typ slow} {
         foreach l {case swap double} {
             set r [res::sim $c $corner $l]
             if {$r eq ""} continue
             append t "| $c | $corner | $l | [f [dict get $r emean]] | [f [dict get $r emin]] | [f [dict get $r emax]] |"
-            append t " [f [dict get $r de]] | [f [expr {100*[dict get $r ned]}] 2] | [f [expr {100*[dict get $r nsd]}] 2] | [f [dict get $r delay] 0] |\n"
+            append t " [f [dict get $r de]] | [pct [dict get $r ned]] | [pct [dict get $r nsd]] | [f [dict get $r delay] 0] |\n"
         }
     }
 }
-append t "\n## Energy per transition (fJ), case loads\n\n"
-foreach c $cells {
-    if {[sim::family $c] ni {tdpl sabl}} continue
+# --- what the numbers show (typ corner; each statement computed) ---
+set dC {}
+foreach l {case swap double} {
+    set s [loadsum $l]
+    dict set dC $l [expr {[dict get $s y]-[dict get $s y_n]}]
+    dict set sumC $l [expr {[dict get $s y]+[dict get $s y_n]}]
+}
+set worse {}
+set lines {}
+set nall 0; set fall 0; set topv {}
+foreach {fn cs} $sim::baseline {
+    lassign $cs td sb
+    set rs {}; set rt {}
+    foreach l {case swap double} {
+        dict set rs $l [res::sim $sb typ $l]; dict set rt $l [res::sim $td typ $l]
+    }
+    if {"" in [dict values $rs] || "" in [dict values $rt]} continue
+    foreach corner {typ slow} {
+        foreach l {case swap double} {
+            set a [res::sim $td $corner $l]; set b [res::sim $sb $corner $l]
+            if {$a ne "" && $b ne "" && [dict get $a de] >= [dict get $b de]} { lappend worse "$fn $corner $l" }
+        }
+    }
+    # SABL: the expensive transitions follow the heavier rail
+    set flips 0; set n 0
+    set mc [dict get $rs case emean]; set ms [dict get $rs swap emean]
+    foreach {tr e} [dict get $rs case transitions] {
+        set e2 [dict get $rs swap transitions $tr]
+        incr n; incr nall
+        if {($e-$mc)*($e2-$ms) < 0} { incr flips; incr fall }
+    }
+    lappend lines "- $fn: SABL dE [join [lmap l {case swap double} {f [dict get $rs $l de] 2}] { / }] fJ (case / swap / double),\
+ against a rail-load difference of [join [lmap l {case swap double} {f [expr {abs([dict get $dC $l])*$vt*$vt}] 2}] { / }] fJ (|C(Y)-C(Y_N)| VDD^2);\
+ swapping the loads moves $flips of $n transitions to the other side of the mean.\
+ TDPL dE [join [lmap l {case swap double} {f [dict get $rt $l de] 3}] { / }] fJ; its mean rises\
+ [f [expr {[dict get $rt double emean]-[dict get $rt case emean]}] 2] fJ with the doubled loads\
+ ((C(Y)+C(Y_N)) VDD^2 added: [f [expr {([dict get $sumC double]-[dict get $sumC case])*$vt*$vt}] 2] fJ)."
+    set g [byfinal [dict get $rt case]]
+    set top [lindex [lsort -real -decreasing -stride 2 -index 1 $g] 0]
+    dict set topv $fn $top
+    set rest [lmap {v e} $g {expr {$v == $top ? [continue] : $e}}]
+    set lines [lreplace $lines end end "[lindex $lines end] TDPL transitions ending in value $top cost\
+ [f [expr {[dict get $g $top] - [tcl::mathop::+ {*}$rest]/double([llength $rest])}] 3] fJ more than the rest\
+ ([join [lmap l {case swap double} {set gg [byfinal [dict get $rt $l]]; set o [lmap {v e} $gg {expr {$v == $top ? [continue] : $e}}]; f [expr {[dict get $gg $top]-[tcl::mathop::+ {*}$o]/double([llength $o])}] 3}] { / }] fJ over the three load sets)."]
+}
+append t "\nWhat the numbers show (typ):\n\n[join $lines \n]\n\n"
+if {$worse eq ""} {
+    append t "TDPL's dE is below SABL's for every function, corner and load set. "
+} else {
+    append t "TDPL's dE is NOT below SABL's for: [join $worse {, }]. "
+}
+append t "SABL's spread is the charge of the rail that fell in the previous cycle, recharged in pre-charge, so it\n"
+append t "tracks the rails' load difference: doubled loads double dE, and swapped loads "
+if {$nall > 0 && $fall == $nall} {
+    append t "mirror which transitions are\nexpensive (every one crosses the mean): same dE, the data still leaks. "
+} else {
+    append t "move $fall of $nall transitions across\nthe mean. "
+}
+set ti [res::sim shd_tdpl_inv_x1 typ case]; set td [res::sim shd_tdpl_inv_x1 typ double]
+append t "TDPL charges and discharges both rails every cycle, so its loads add a constant to\nthe mean and hardly move dE"
+if {$ti ne "" && $td ne ""} { append t " (inverter, doubled loads: dE [f [dict get $ti de]] -> [f [dict get $td de]] fJ)" }
+append t ". What TDPL keeps is internal, not\nload-borne (the same residual under all three load sets). "
+if {[dict exists $topv AND/NAND] && [dict get $topv AND/NAND] == 2} {
+    append t "In the AND, for value 2 (A=1, B=0) the middle node N1 of the\n"
+    append t "A-B stack hangs, through A, on the node under the rail that stays high (B is off), takes charge from that\n"
+    append t "rail during evaluate, and the cross-coupled PMOS restores it from VDD; for the other values N1 sits on the\n"
+    append t "falling side or on the footer. TDPL leaves out SABL's always-on device between the two pull-down tops\n"
+    append t "(README); whether it would even this out here was not measured. The XOR's smaller residual was not traced.\n"
+} else {
+    append t "(Its source was traced for the AND at value 2; that is no longer the most\nexpensive value, so trace it again.)\n"
+}
+set mr {}; set dr {}
+foreach {fn cs} $sim::baseline {
+    set a [res::sim [lindex $cs 0] typ case]; set b [res::sim [lindex $cs 1] typ case]
+    if {$a eq "" || $b eq ""} continue
+    lappend mr "[ratio [dict get $a emean] [dict get $b emean]]x ($fn)"
+    lappend dr "[ratio [dict get $b de] [dict get $a de]]x / [ratio [dict get $b ned] [dict get $a ned]]x ($fn)"
+}
+append t "Part of TDPL's lower NED is only its larger energy: its mean is [join $mr {, }] SABL's, a constant\n"
+append t "waste that divides NED without making the cell safer. Judged by dE, SABL/TDPL is, against NED:\n"
+append t "[join $dr {, }] (dE / NED, typ, case loads).\n\n"
+
+append t "## Energy per transition (fJ), case loads\n\n"
+append t "Transition prev>next, values with the first input most significant.\n\n"
+set kitc {}
+foreach {fn cs} $sim::baseline { lappend kitc {*}[lrange $cs 2 end] }
+foreach c [concat $cells $kitc] {
+    if {[sim::family $c] ni {tdpl sabl kit}} continue
     foreach corner {typ slow} {
         set r [res::sim $c $corner case]
         if {$r eq ""} continue

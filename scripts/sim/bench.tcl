@@ -9,6 +9,10 @@
 # each data input pair is driven through a real driver of the same family
 # followed by two shd_inv_x1, as in the paper's bench.  The cell under test
 # has its own supply, whose energy is integrated cycle by cycle.
+# CELL may also be a kit static CMOS cell (sg13g2_inv_1, sg13g2_nand2_1, ...),
+# the baseline of reports/energy.md: its schematic netlist read from the kit,
+# case loads only (the asserted rail's 4 fF + 1.5 fF on its one output), each
+# input through an extracted shd_inv_x1, judged against the kit's Verilog.
 # Writes build/sim/<cell>/<corner>_<loads>.res (a Tcl dict) whose 'failures'
 # list the samples where the extracted circuit disagrees with the Verilog
 # model and, for TDPL, rails above 10% of VDD after discharge.

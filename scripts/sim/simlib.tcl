@@ -9,6 +9,13 @@ namespace eval sim {
     # dual-rail cycle: 9 ns, three 3 ns phases (see README "Phases")
     variable T 9.0
     variable edge 0.05
+    # reports/energy.md: per function, the TDPL cell, the SABL cell and the
+    # kit's static CMOS cells of that function (the Makefile's KITC)
+    variable baseline {
+        inverter {shd_tdpl_inv_x1 shd_sabl_inv_x1 sg13g2_inv_1}
+        AND/NAND {shd_tdpl_and2_x1 shd_sabl_and2_x1 sg13g2_nand2_1 sg13g2_and2_1}
+        XOR/XNOR {shd_tdpl_xor2_x1 shd_sabl_xor2_x1 sg13g2_xor2_1}
+    }
 }
 
 # The kit's .spiceinit (OSDI models, source path) beside a deck, with ngspice
@@ -30,6 +37,7 @@ proc sim::family {cell} {
     if {[string match shd_tdpl_* $cell]} { return tdpl }
     if {[string match shd_sabl_* $cell]} { return sabl }
     if {[string match shd_inv_* $cell]}  { return static }
+    if {[string match sg13g2_* $cell]}   { return kit }
     return other
 }
 
@@ -73,17 +81,51 @@ proc sim::pex {cell} {
     return $f
 }
 
-# Ports of the first .subckt in an extracted netlist.
-proc sim::ports {file} {
-    foreach line [split [shd::slurp $file] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} { return [list $name $ports] }
+# The kit's static CMOS cells, the baseline of reports/energy.md, are read
+# from the kit at run time (never copied): its ngspice netlist (schematic,
+# no layout parasitics), its Verilog model, and pin directions from its CDL.
+proc sim::kitref {kind} {
+    set d [file join [shd::kit] libs.ref sg13g2_stdcell]
+    switch -- $kind {
+        spice   { set f [file join $d spice sg13g2_stdcell.spice] }
+        cdl     { set f [file join $d cdl sg13g2_stdcell.cdl] }
+        verilog { set f [file join $d verilog sg13g2_stdcell.v] }
+        lef     { set f [file join $d lef sg13g2_stdcell.lef] }
     }
-    shd::die "$file: no .subckt line"
+    if {![file exists $f]} { shd::die "$f: kit standard-cell $kind view not found" }
+    return $f
+}
+# Inputs and outputs of a kit cell, from the *.PININFO line under its .SUBCKT.
+proc sim::kitpins {cell} {
+    set cdl [kitref cdl]
+    set in 0
+    foreach line [split [shd::slurp $cdl] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\*\.PININFO\s+(.*)$} $line -> info]} {
+            set ins {}; set outs {}
+            foreach pd $info {
+                lassign [split $pd :] p d
+                if {$d eq "I"} { lappend ins $p } elseif {$d eq "O"} { lappend outs $p }
+            }
+            return [list $ins $outs]
+        }
+        if {$in && [regexp -nocase {^\.ends} $line]} break
+    }
+    shd::die "$cdl: no .SUBCKT $cell with a *.PININFO line"
+}
+
+# Ports of a .subckt in a netlist: the named one, or the first.
+proc sim::ports {file {name ""}} {
+    foreach line [split [shd::slurp $file] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> sub ports]
+            && ($name eq "" || [string equal -nocase $sub $name])} { return [list $sub $ports] }
+    }
+    shd::die "$file: no .subckt [expr {$name eq "" ? "line" : $name}]"
 }
 
 # Instance line: pin names mapped to bench nodes (pins absent from map -> error).
-proc sim::inst {iname file map} {
-    lassign [ports $file] sub ports
+proc sim::inst {iname file map {name ""}} {
+    lassign [ports $file $name] sub ports
     set nodes {}
     foreach p $ports {
         if {![dict exists $map $p]} { shd::die "$file: pin $p of $sub has no connection in the bench" }
@@ -98,8 +140,9 @@ proc sim::pwl {points} {
     return "[string trimright $s])"
 }
 
-# Load capacitors on a dual-rail output pair.
-proc sim::loads {kind y yn} {
+# Load capacitors on a dual-rail output pair; a single-ended output (yn
+# empty: the kit's static cells) gets the asserted rail's load.
+proc sim::loads {kind y {yn ""}} {
     # asserted rail (Y): 4 fF to VDD, 1.5 fF to VSS; negated (Y_N): 0.5 fF, 1 fF
     set ca {4 1.5}; set cn {0.5 1}
     switch -- $kind {
@@ -108,9 +151,9 @@ proc sim::loads {kind y yn} {
         double { set ca {8 3}; set cn {1 2} }
         default { shd::die "unknown load set '$kind' (expected case, swap or double)" }
     }
-    return [join [list \
-        "CL1 $y vdd [lindex $ca 0]f" "CL2 $y 0 [lindex $ca 1]f" \
-        "CL3 $yn vdd [lindex $cn 0]f" "CL4 $yn 0 [lindex $cn 1]f"] \n]
+    set l [list "CL1 $y vdd [lindex $ca 0]f" "CL2 $y 0 [lindex $ca 1]f"]
+    if {$yn ne ""} { lappend l "CL3 $yn vdd [lindex $cn 0]f" "CL4 $yn 0 [lindex $cn 1]f" }
+    return [join $l \n]
 }
 
 # Control sources of a family, cycle T (ns).
@@ -137,7 +180,7 @@ proc sim::samples {family} {
     switch -- $family {
         tdpl    { return {pre 2.8 eval 6.0 dis 8.8} }
         sabl    { return {pre 2.8 eval 8.8} }
-        static  { return {out 1.9} }
+        static - kit { return {out 1.9} }
     }
 }
 
@@ -151,6 +194,7 @@ proc sim::bench {cell corner loadset} {
     set cd [corner $corner]
     set vdd [dict get $cd vdd]
     set fam [family $cell]
+    if {$fam eq "kit" && $loadset ne "case"} { shd::die "$cell: kit cells run with case loads only" }
     set dir [shd::builddir sim $cell ${corner}_$loadset]
     file delete -force $dir
     file mkdir $dir
@@ -161,7 +205,7 @@ proc sim::bench {cell corner loadset} {
     lappend deck ".lib cornerMOSlv.lib [dict get $cd lib]"
     lappend deck ".temp [dict get $cd temp]"
     lappend deck "VDD vdd 0 $vdd" "VDUT vddd 0 $vdd"
-    set incs [list [pex $cell]]
+    set incs [expr {$fam eq "kit" ? {} : [list [pex $cell]]}]
     switch -- $fam {
         tdpl - sabl {
             set pairs [pairs $cell]
@@ -205,23 +249,42 @@ proc sim::bench {cell corner loadset} {
             set ins {}
             foreach p $pairs { lappend ins [string tolower $p] [string tolower $p]_n }
         }
-        static {
-            set seq {0 0 1 1 0}
-            set seq [linsert $seq 0 0]
-            set per 2.0
-            set pts {0 0}
-            for {set c 0} {$c < [llength $seq]} {incr c} {
-                set v [expr {[lindex $seq $c] ? 0 : $vdd}]
-                lappend pts [expr {$c*$per+0.1}] [lindex $pts end] [expr {$c*$per+0.1+$edge}] $v
+        static - kit {
+            # single-ended: every input transition, each input through an
+            # extracted shd_inv_x1 (its ideal input is the complement)
+            if {$fam eq "static"} {
+                set pins A; set outpins Y
+                set dut [pex $cell]; set sub ""
+            } else {
+                lassign [kitpins $cell] pins outpins
+                if {[llength $outpins] != 1} { shd::die "[kitref cdl]: $cell has outputs '$outpins', the bench takes one" }
+                set dut [kitref spice]; set sub $cell
             }
-            lappend deck "VIN i_a 0 [pwl $pts]"
-            lappend incs [pex shd_inv_x1]
-            lappend deck [inst DRV [pex shd_inv_x1] [list A i_a Y a VDD vdd VSS 0]]
-            lappend deck [inst DUT [pex $cell] [list A a Y y VDD vddd VSS 0]]
-            lappend deck "CL1 y 0 2f"
-            set outs {Y y}
-            set ins {a}
-            set pairs {A}
+            set pairs $pins
+            set n [llength $pins]
+            set seq [debruijn [expr {1 << $n}]]
+            set seq [linsert $seq 0 [lindex $seq 0]]   ;# warm-up cycle
+            set per 2.0
+            lappend incs [pex shd_inv_x1] $dut
+            set m [list VDD vddd VSS 0 [lindex $outpins 0] y]
+            set j 0
+            foreach p $pins {
+                set lp [string tolower $p]
+                set pts {0 0}
+                for {set c 0} {$c < [llength $seq]} {incr c} {
+                    set v [expr {[bit [lindex $seq $c] $j $n] ? 0 : $vdd}]
+                    lappend pts [expr {$c*$per+0.1}] [lindex $pts end] [expr {$c*$per+0.1+$edge}] $v
+                }
+                lappend deck "VI$lp i_$lp 0 [pwl $pts]"
+                lappend deck [inst DRV$lp [pex shd_inv_x1] [list A i_$lp Y $lp VDD vdd VSS 0]]
+                dict set m $p $lp
+                incr j
+            }
+            lappend deck [inst DUT $dut $m $sub]
+            # our static inverters: 2 fF; kit cells: the asserted-rail case load
+            lappend deck [expr {$fam eq "static" ? "CL1 y 0 2f" : [loads case y]}]
+            set outs [list [lindex $outpins 0] y]
+            set ins [lmap p $pins {string tolower $p}]
         }
         default { shd::die "$cell: no combinational bench for family '$fam'" }
     }
@@ -242,7 +305,7 @@ proc sim::bench {cell corner loadset} {
         }
     }
     set wr [lmap nd [concat [dict values $outs] $ins] {format "v(%s)" $nd}]
-    if {$fam ne "static"} { lappend wr "v(eval)" }
+    if {$fam in {tdpl sabl}} { lappend wr "v(eval)" }
     if {$fam eq "sabl"} { set wr [lreplace $wr end end "v(clk)"] }
     lappend deck "set wr_singlescale" "linearize" "wrdata [file join $dir wave.txt] $wr"
     lappend deck "quit" ".endc" ".end"
@@ -262,7 +325,7 @@ proc sim::bench {cell corner loadset} {
     if {![dict exists $meas e0]} { shd::die "$sp: ngspice gave no measurements, see $log" }
 
     # --- Verilog model, same sequence ------------------------------------
-    set model [verilog $cell $fam $pairs $seq $dir]
+    set model [verilog $cell $fam $pairs $seq $dir [dict keys $outs]]
 
     # --- judge --------------------------------------------------------------
     set fail {}
@@ -301,46 +364,57 @@ proc sim::bench {cell corner loadset} {
         nsd [expr {$mean > 0 ? $sd/$mean : 0}] delay $delay compared $compared failures $fail]
 }
 
-# Run the cell's Verilog model in Icarus over the same cycles; returns
-# dict cycle -> phase -> output -> 0/1/x.
-proc sim::verilog {cell fam pairs seq dir} {
-    set v [file join [shd::celldir $cell] $cell.v]
-    if {![file exists $v]} { shd::die "$v: no Verilog model" }
+# Run the cell's Verilog model in Icarus over the same cycles (a kit cell:
+# the kit's own model, its Boolean function); returns
+# dict cycle -> phase -> output -> 0/1/x, for the outputs named in outs.
+proc sim::verilog {cell fam pairs seq dir {outs {Y Y_N}}} {
+    if {$fam eq "kit"} {
+        set v [kitref verilog]
+        set vs [list $v {*}[glob -nocomplain -directory [file dirname $v] *_udp.v]]
+    } else {
+        set v [file join [shd::celldir $cell] $cell.v]
+        if {![file exists $v]} { shd::die "$v: no Verilog model" }
+        set vs [list $v]
+    }
     set n [llength $pairs]
     set tb {}
     lappend tb "`timescale 1ns/1ps" "module tb;"
     set regs {}
-    foreach p $pairs { lappend regs $p ${p}_N }
+    if {$fam in {tdpl sabl}} {
+        foreach p $pairs { lappend regs $p ${p}_N }
+    } else { set regs $pairs }
     set conn {}
-    foreach p $regs { lappend conn ".$p\($p\)" }
+    foreach p [concat $regs $outs] { lappend conn ".$p\($p\)" }
     switch -- $fam {
-        tdpl   { lappend regs PRE_N EVAL DIS; lappend conn .PRE_N(PRE_N) .EVAL(EVAL) .DIS(DIS) .Y(Y) .Y_N(Y_N) }
-        sabl   { lappend regs CLK; lappend conn .CLK(CLK) .Y(Y) .Y_N(Y_N) }
-        static { set regs A; set conn {.A(A) .Y(Y)} }
+        tdpl   { lappend regs PRE_N EVAL DIS; lappend conn .PRE_N(PRE_N) .EVAL(EVAL) .DIS(DIS) }
+        sabl   { lappend regs CLK; lappend conn .CLK(CLK) }
     }
-    lappend tb "  reg [join $regs ,];" "  wire Y, Y_N;" "  $cell dut([join $conn ,]);"
+    set fmt [join [lrepeat [llength $outs] %b] " "]
+    lappend tb "  reg [join $regs ,];" "  wire [join $outs ,];" "  $cell dut([join $conn ,]);"
     lappend tb "  initial begin"
     set c 0
     foreach val $seq {
-        set ones {}; set zero {}
+        set ones {}; set bits {}
         for {set j 0} {$j < $n} {incr j} {
             set p [lindex $pairs $j]
-            if {[bit $val $j $n]} { lappend ones "$p=1;"; lappend zero "$p=0;" } else { lappend ones "${p}_N=1;"; lappend zero "${p}_N=0;" }
+            lappend bits "$p=[bit $val $j $n];"
+            if {[bit $val $j $n]} { lappend ones "$p=1;" } else { lappend ones "${p}_N=1;" }
         }
         set allz [join [lmap p $pairs {format "%s=0; %s_N=0;" $p $p}] " "]
         set allh [join [lmap p $pairs {format "%s=1; %s_N=1;" $p $p}] " "]
+        set show "\$display(\"s $c @PH $fmt\", [join $outs {, }]);"
         switch -- $fam {
             tdpl {
-                lappend tb "    PRE_N=0; EVAL=0; DIS=0; #1 $allz #1 \$display(\"s $c pre %b %b\", Y, Y_N);"
-                lappend tb "    PRE_N=1; #1 EVAL=1; #1 [join $ones { }] #1 \$display(\"s $c eval %b %b\", Y, Y_N);"
-                lappend tb "    DIS=1; #1 $allh #1 \$display(\"s $c dis %b %b\", Y, Y_N); EVAL=0; DIS=0; #1;"
+                lappend tb "    PRE_N=0; EVAL=0; DIS=0; #1 $allz #1 [string map {@PH pre} $show]"
+                lappend tb "    PRE_N=1; #1 EVAL=1; #1 [join $ones { }] #1 [string map {@PH eval} $show]"
+                lappend tb "    DIS=1; #1 $allh #1 [string map {@PH dis} $show] EVAL=0; DIS=0; #1;"
             }
             sabl {
-                lappend tb "    CLK=0; #1 $allz #1 \$display(\"s $c pre %b %b\", Y, Y_N);"
-                lappend tb "    CLK=1; #1 [join $ones { }] #1 \$display(\"s $c eval %b %b\", Y, Y_N);"
+                lappend tb "    CLK=0; #1 $allz #1 [string map {@PH pre} $show]"
+                lappend tb "    CLK=1; #1 [join $ones { }] #1 [string map {@PH eval} $show]"
             }
-            static {
-                lappend tb "    A=$val; #1 \$display(\"s $c out %b\", Y);"
+            default {
+                lappend tb "    [join $bits { }] #1 [string map {@PH out} $show]"
             }
         }
         incr c
@@ -349,20 +423,20 @@ proc sim::verilog {cell fam pairs seq dir} {
     set tbf [file join $dir tb.v]
     shd::spit $tbf "[join $tb \n]\n"
     set vvp [file join $dir tb.vvp]
-    shd::run [file join $dir iverilog.log] iverilog -o $vvp $tbf $v
+    shd::run [file join $dir iverilog.log] iverilog -s tb -o $vvp $tbf {*}$vs
     set out [exec vvp -n $vvp]
     set res {}
     foreach line [split $out \n] {
-        if {[regexp {^s (\d+) (\w+) (\S+)(?: (\S+))?} $line -> cy ph y yn]} {
-            dict set res $cy $ph Y $y
-            if {$yn ne ""} { dict set res $cy $ph Y_N $yn }
+        if {[regexp {^s (\d+) (\w+) (.*)$} $line -> cy ph vals]} {
+            foreach o $outs x $vals { dict set res $cy $ph $o $x }
         }
     }
     return $res
 }
 
 # Mean data-to-output delay (ps): from the latest DUT input rail rising
-# through VDD/2 before an output rail falls through VDD/2, to that fall.
+# through VDD/2 before an output rail falls through VDD/2, to that fall
+# (single-ended cells: input edge to output edge, both directions).
 proc sim::delays {dir fam outs ins T ncyc vdd} {
     set f [file join $dir wave.txt]
     if {![file exists $f]} { return 0 }
@@ -396,14 +470,17 @@ proc sim::delays {dir fam outs ins T ncyc vdd} {
             lassign $y n2 d2 t2
             if {$n2 in $ins && $d2 eq "r" && $t2 < $tc && $t2 > $tc - 2e-9} { set ref $t2 }
         }
-        if {$ref ne "" && $fam ne "static"} { lappend ds [expr {($tc-$ref)*1e12}] }
+        if {$ref ne "" && $fam in {tdpl sabl}} { lappend ds [expr {($tc-$ref)*1e12}] }
     }
-    if {$fam eq "static"} {
+    if {$fam in {static kit}} {
+        # single-ended: every output edge, from the latest input edge (either
+        # direction) within 1 ns before it; rising and falling outputs alike
         foreach x $cross {
             lassign $x node dirn tc
-            if {$node ne "y"} continue
-            foreach y $cross { lassign $y n2 d2 t2; if {$n2 eq "a" && $t2 < $tc && $t2 > $tc-1e-9} { set ref $t2 } }
-            if {[info exists ref]} { lappend ds [expr {($tc-$ref)*1e12}] }
+            if {$node ni $outnodes} continue
+            set ref ""
+            foreach y $cross { lassign $y n2 d2 t2; if {$n2 in $ins && $t2 < $tc && $t2 > $tc-1e-9} { set ref $t2 } }
+            if {$ref ne ""} { lappend ds [expr {($tc-$ref)*1e12}] }
         }
     }
     if {$ds eq ""} { return 0 }

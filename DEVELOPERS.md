@@ -39,6 +39,8 @@ Nothing else is needed: the Makefile finds every `cells/*/*.mag`.
 - PMOS Activ at y <= 3.32, at least 0.34 from a side edge. (Magic derives pSD
   from pdiff and pFET gates; two cells' pSD must stay 0.31 apart, so each
   keeps its pSD inside its own edges.)
+- Every shape but the nwell stays inside the side edges (NMOS Activ 0.11,
+  PMOS Activ 0.34 in); `shd::finish` stops a drawing that breaks this.
 - Tapless: `shd_tap` is the only tie. Cells are checked between two taps.
 - Gate columns at 0.51 pitch (`0.13` gate + `0.38` contacted gap) make every
   poly-contact position legal next to any neighbour; use it unless area
@@ -49,6 +51,19 @@ Nothing else is needed: the Makefile finds every `cells/*/*.mag`.
   (`shd::finish`), because painting metal over a contact in Magic breaks it.
 - Pins: `shd::pin NAME x1 y1 x2 y2 input|output` on Metal1; give each pin at
   least a 0.29 x 0.21 landing for a Via1 and 0.18 clearance around it.
+  The router also needs a way out of that Via1 on Metal2: no Metal2 of the
+  cell within 0.21 of a 0.29 x 0.20 pad, and room to run vertically (Metal2
+  is vertical) or a free channel of 0.62 if not. All pins of a cell must
+  be reachable at the same time. The routed block (`make block`) fails
+  with a one-line error that names the cell and pin if they are not;
+  `build/tests/pinaccess.txt` (`tests/pin_access.tcl`, OpenROAD on one
+  cell in all four orientations) names them per cell without the block.
+  The channel builder's `L::pin` only accepts a landing with room for a
+  Via1 and a Metal2 pad of minimum area (0.144) clear of other nets.
+- The library LEF keeps only Metal1/Metal2 in pin ports; the pin net's
+  Metal3+ and every via cut go to OBS (`scripts/lef/merge.tcl`), so no
+  router lands on a cell's inner wiring. A cell that uses Metal2-Metal4
+  inside is fine: the block PDN has no straps over the core.
 
 ## Dual-rail cells: the frame of shd_tdpl_inv_x1
 Read `cells/shd_tdpl_inv_x1/shd_tdpl_inv_x1.tcl` first; new dual-rail cells

@@ -128,7 +128,12 @@ Design decisions, measured on the TDPL inverter's schematic in the same bench
 5. TDPL: after discharge both rails are below 10% of VDD, every cycle, both
    corners.
 6. Energy per cycle, NED, NSD and dE, TDPL beside SABL, in `reports/energy.md`
-   (comparisons, not pass marks).
+   (comparisons, not pass marks), with area and delay, the swap/double load
+   sets, and as a baseline the kit's static cells of the same functions
+   (`sg13g2_inv_1`, `nand2_1`, `and2_1`, `xor2_1`: the kit's schematic netlists
+   read from `$PDK_ROOT`, same bench, case loads, outputs checked against the
+   kit's Verilog). Histograms of the per-transition energies:
+   `build/report/energy_<corner>.png` (gnuplot, not committed).
 
 Reports: `reports/drc.md`, `reports/lvs.md`, `reports/energy.md`.
 

@@ -1,48 +1,40 @@
 # Routed test block (shd_block)
 
 Netlist: tests/cases/block_gen.tcl (every logic cell of the library at least once, domino chains
-joined by static inverters); plain OpenROAD (scripts/openroad/block.tcl): floorplan on CoreSite,
-shd_tap every 20 um in each row and at both row ends (LU.a/LU.b: 20 um to a tie), our own PDN
-(Metal1 followpins, Metal4 straps, Metal4/Metal5 ring, Metal5 pins), placement, global and
-detailed routing (Metal2-Metal5), shd_fill_* fillers. Nothing else is inserted.
+joined by static inverters, the phase generator driving the TDPL phase lines from the port ck);
+plain OpenROAD (scripts/openroad/block.tcl): floorplan on CoreSite, shd_tap at both row ends and in
+a checkerboard spaced for the widest cell with every Activ within 20 um of a tie (LU.a/LU.b), our
+own PDN (Metal4/Metal5 ring outside the core feeding the Metal1 rails; no straps over the cells,
+which use Metal2-Metal4 inside), placement, global and detailed routing (Metal2-Metal5),
+shd_fill_* fillers. Nothing else is inserted.
+
+**Not routed:** build/block/route.log: the router cannot reach shd_tdpl_dff_x1 pin D (instance u11_tdpl_dff_x1) has no access point; shd_tdpl_xor2_x1 pin EVAL (instance u8_tdpl_xor2_x1) has no access point (cell layout: cells/<cell>/<cell>.tcl)
 
 | figure | value |
 |---|---|
-| die | 60.48 x 64.26 um |
-| core | 40.32 x 41.58 um |
-| logic cell area | 192.33 um2 |
-| tap cell area | 261.27 um2 |
-| utilisation (logic + taps / core) | 27.1 % |
-| signal wirelength (detailed routes) | 627.9 um |
-| routing DRC violations (TritonRoute) | 0 |
-| instances per master | shd_fill_1 14, shd_fill_2 18, shd_fill_4 22, shd_fill_8 67, shd_inv_x1 10, shd_sabl_and2_x1 1, shd_sabl_inv_x1 1, shd_sabl_xor2_x1 1, shd_tap 48, shd_tdpl_and2_x1 1, shd_tdpl_inv_x1 1 |
-| library cells not in the block | none |
-| kit DRC (run_drc.py --no_density, merged GDS) | FAIL, 6 errors |
-| kit KLayout LVS (deep, write_cdl + cell CDLs) | klayout FAIL status=FAIL errors=1 outcome=Comparison mode: FAIL (netlists do not match). |
-| OpenSTA warnings about our cells | 0 |
-| worst setup slack typ / slow (OpenSTA, extracted RC) | 2.7674 / 2.6798 ns |
-| worst hold slack typ / slow | 0.2909 / 0.4171 ns |
+| die | - x - um |
+| core | - x - um |
+| logic cell area | - um2 |
+| tap cell area | - um2 |
+| utilisation (logic + taps / core) | - % |
+| signal wirelength (detailed routes) | - um |
+| routing DRC violations (TritonRoute) | - |
+| instances per master |  |
+| library cells not in the block | - (not routed) |
+| kit DRC (run_drc.py --no_density, main and extra rules, merged GDS) | not run |
+| kit KLayout LVS (deep, write_cdl + cell CDLs) | not run |
+| OpenSTA warnings about our cells | - |
+| worst setup slack typ / slow (OpenSTA, extracted RC) | - / - ns |
+| worst hold slack typ / slow | - / - ns |
 
-Clocks (tests/cases SDC): pre_n, eval, dis at 9 ns with the bench's phase times, clk for SABL.
+Clocks (generated SDC): pre_n, eval, dis with the benches' 9 ns phase times, defined on the phase
+generator's outputs (its own clock ck at 3 ns), clk for SABL. Slack comes from the Liberty files as
+they stand: a cell they lack is a black box to OpenSTA (counted as a warning above).
 
 ## Run time of each step (last build, seconds)
 
 | step | s |
 |---|---|
-| netlist | 0.014 |
-| or_read | 0.038 |
-| or_floorplan | 0.009 |
-| or_tapcell | 0.0 |
-| or_pdn | 0.006 |
-| or_place | 0.006 |
-| or_global_route | 0.089 |
-| or_detailed_route | 31.373 |
-| or_fill | 0.002 |
-| or_write | 0.005 |
-| or_timing | 0.023 |
-| or_total | 31.556 |
-| gds | 0.155 |
-| drc | 19.041 |
-| lvs | 4.009 |
-| sta | 0.066 |
-| characterisation (22 cell-corners, summed) | 1671.3 |
+| netlist | 0.036 |
+| route | 25.858 |
+| characterisation (30 cell-corners, summed) | 3107.5 |

@@ -1,12 +1,75 @@
-# Energy per cycle, extracted netlists
+# Energy per cycle: TDPL beside SABL and the kit's static CMOS
 
-Bench (scripts/sim/bench.tcl): every input transition (de Bruijn sequence), each input pair driven
-by a real driver of the same style and two shd_inv_x1; energy from the supply of the cell under
-test only, integrated over each 9.0 ns cycle. Loads: *case* = asserted rail Y 4 fF to VDD +
-1.5 fF to VSS, negated rail Y_N 0.5 fF + 1 fF (the flip-flop paper's case study); *swap* = the two
-rails' loads exchanged; *double* = all doubled. typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
-NED = (Emax-Emin)/Emax, NSD = sigma/mean, dE = Emax-Emin. These are comparisons, not pass marks.
-Delay: data-to-output (last input rail rising to the falling output rail, 50%).
+Bench (scripts/sim/bench.tcl): every input transition (de Bruijn sequence), energy from the supply of the
+cell under test only, integrated cycle by cycle. Our cells: extracted netlists (Magic, C only), each input
+pair driven by a real driver of the same style and two shd_inv_x1, 9.0 ns cycle. Kit cells: the kit's
+*schematic* netlists (libs.ref/sg13g2_stdcell/spice, no layout parasitics), each input driven by an extracted
+shd_inv_x1, 2 ns cycle, on their one output the asserted-rail case load (4 fF to VDD + 1.5 fF to VSS), sampled
+outputs compared with the kit's Verilog model. Case loads of the dual-rail cells: asserted rail Y 4 fF to
+VDD + 1.5 fF to VSS, negated rail Y_N 0.5 fF + 1 fF (the flip-flop paper's case study).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C. dE = Emax-Emin, NED = dE/Emax, NSD = sigma/mean.
+Area: LEF SIZE (ours: build/cells/<c>/<c>.lef; kit: sg13g2_stdcell.lef). Delay: ours, last input rail rising
+to the falling output rail (inputs arrive after EVAL/CLK: the evaluate delay); kit, input edge to output
+edge, both directions; all at 50 %. Comparisons, not pass marks.
+
+## Case loads
+
+| function | cell | style | corner | mean fJ | Emin fJ | Emax fJ | dE fJ | NED % | NSD % | area um2 | delay ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inverter | shd_tdpl_inv_x1 | TDPL | typ | 28.202 | 28.164 | 28.239 | 0.075 | 0.26 | 0.13 | 19.96 | 130 |
+| inverter | shd_sabl_inv_x1 | SABL | typ | 15.967 | 13.009 | 18.926 | 5.917 | 31.26 | 16.72 | 19.96 | 142 |
+| inverter | sg13g2_inv_1 | kit static CMOS | typ | 2.863 | -0.999 | 12.453 | 13.452 | 108.03 | 193.90 | 5.44 | 38 |
+| inverter | shd_tdpl_inv_x1 | TDPL | slow | 23.013 | 22.983 | 23.043 | 0.060 | 0.26 | 0.13 | 19.96 | 218 |
+| inverter | shd_sabl_inv_x1 | SABL | slow | 12.889 | 10.530 | 15.249 | 4.720 | 30.95 | 17.37 | 19.96 | 238 |
+| inverter | sg13g2_inv_1 | kit static CMOS | slow | 2.337 | -0.649 | 9.997 | 10.646 | 106.50 | 189.56 | 5.44 | 61 |
+| AND/NAND | shd_tdpl_and2_x1 | TDPL | typ | 30.378 | 30.204 | 30.737 | 0.533 | 1.73 | 0.67 | 25.40 | 180 |
+| AND/NAND | shd_sabl_and2_x1 | SABL | typ | 18.208 | 13.706 | 19.918 | 6.212 | 31.19 | 12.56 | 23.59 | 189 |
+| AND/NAND | sg13g2_nand2_1 | kit static CMOS | typ | 2.767 | -2.294 | 16.213 | 18.507 | 114.15 | 216.53 | 7.26 | 48 |
+| AND/NAND | sg13g2_and2_1 | kit static CMOS | typ | 4.162 | -1.711 | 12.061 | 13.772 | 114.18 | 124.85 | 9.07 | 78 |
+| AND/NAND | shd_tdpl_and2_x1 | TDPL | slow | 24.594 | 24.454 | 24.886 | 0.432 | 1.74 | 0.68 | 25.40 | 301 |
+| AND/NAND | shd_sabl_and2_x1 | SABL | slow | 14.586 | 11.007 | 15.934 | 4.928 | 30.93 | 13.01 | 23.59 | 314 |
+| AND/NAND | sg13g2_nand2_1 | kit static CMOS | slow | 2.262 | -1.748 | 12.874 | 14.623 | 113.58 | 209.52 | 7.26 | 77 |
+| AND/NAND | sg13g2_and2_1 | kit static CMOS | slow | 3.356 | -1.304 | 9.829 | 11.133 | 113.27 | 124.55 | 9.07 | 125 |
+| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | typ | 34.956 | 34.860 | 35.063 | 0.204 | 0.58 | 0.20 | 34.47 | 223 |
+| XOR/XNOR | shd_sabl_xor2_x1 | SABL | typ | 18.735 | 15.725 | 21.716 | 5.991 | 27.59 | 14.29 | 30.84 | 216 |
+| XOR/XNOR | sg13g2_xor2_1 | kit static CMOS | typ | 6.142 | -4.603 | 19.298 | 23.901 | 123.85 | 127.18 | 14.52 | 97 |
+| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | slow | 28.165 | 28.100 | 28.252 | 0.151 | 0.53 | 0.19 | 34.47 | 377 |
+| XOR/XNOR | shd_sabl_xor2_x1 | SABL | slow | 14.952 | 12.527 | 17.351 | 4.824 | 27.80 | 14.89 | 30.84 | 358 |
+| XOR/XNOR | sg13g2_xor2_1 | kit static CMOS | slow | 4.975 | -3.232 | 15.313 | 18.544 | 121.10 | 123.50 | 14.52 | 155 |
+
+Kit cells: energy from the cell's own supply only; a negative cycle is charge the input gates push back
+into it (the drivers pay for it), so Emin < 0 and NED > 100 %: read dE and mean there.
+
+TDPL against SABL, case loads (ratios of the figures above):
+
+| function | corner | mean TDPL/SABL | area TDPL/SABL | dE SABL/TDPL | NED SABL/TDPL | NSD SABL/TDPL |
+|---|---|---|---|---|---|---|
+| inverter | typ | 1.77 | 1.00 (+0 %) | 79.1 | 118.0 | 131.0 |
+| inverter | slow | 1.79 | 1.00 (+0 %) | 78.4 | 118.5 | 137.4 |
+| AND/NAND | typ | 1.67 | 1.08 (+8 %) | 11.7 | 18.0 | 18.7 |
+| AND/NAND | slow | 1.69 | 1.08 (+8 %) | 11.4 | 17.8 | 19.1 |
+| XOR/XNOR | typ | 1.87 | 1.12 (+12 %) | 29.4 | 47.5 | 70.8 |
+| XOR/XNOR | slow | 1.88 | 1.12 (+12 %) | 31.9 | 52.0 | 76.5 |
+
+Plots: `build/report/energy_typ.png`, `build/report/energy_slow.png` (histogram of the energies per
+transition, TDPL beside SABL per function, one energy scale, as the paper's case-study histogram; not committed).
+
+## Published figures (quoted, not ours)
+
+| source | figure | value |
+|---|---|---|
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | process, clock | 180 nm CMOS (its text also gives L = 65 nm), 100 MHz |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | TDPL area over SABL, NAND/AND | +16 % |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | TDPL mean energy over SABL, basic gates | almost 2x (stated in words, no table in the text) |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | case-study loads | asserted 4 fF to VDD + 1.5 fF to VSS, negated 0.5 fF + 1 fF |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | case study (Serpent S-box slice), Max(E) / Min(E) | 1305.53 (printed 130553), 1307.25, 1306.32, 1308.50 / 1302.44, 1305.00, 1303.12, 1306.30 |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | case study NSD | 0.4 %, 0.3 %, 0.6 %, 0.4 % (columns labelled existing/modified twice; the text file does not say which pair is SABL) |
+| ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | case study, NED and NSD of SABL over TDPL | more than 10x |
+| ../shared/refs/001_8546137bf9043baf.txt (Razafindraibe et al., dual-rail analysis) | SABL AND2/XOR2 load imbalance still robust (Ri = 2, 130 nm) | C1/C2 > 0.7 (our case loads: 0.27) |
+
+## Load sensitivity: case, swap, double
+
+*swap* = the two rails' loads exchanged; *double* = every load doubled.
 
 | cell | corner | loads | mean fJ | Emin fJ | Emax fJ | dE fJ | NED % | NSD % | delay ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -34,16 +97,12 @@ Delay: data-to-output (last input rail rising to the falling output rail, 50%).
 | shd_tdpl_and2_x1 | slow | case | 24.594 | 24.454 | 24.886 | 0.432 | 1.74 | 0.68 | 301 |
 | shd_tdpl_and2_x1 | slow | swap | 24.544 | 24.416 | 24.809 | 0.393 | 1.59 | 0.61 | 264 |
 | shd_tdpl_and2_x1 | slow | double | 32.807 | 32.657 | 33.155 | 0.498 | 1.50 | 0.60 | 327 |
-| shd_tdpl_dff_x1 | typ | case | 169.468 | 159.187 | 178.771 | 19.584 | 10.95 | 5.09 | 235 |
-| shd_tdpl_dff_x1 | slow | case | 135.422 | 127.372 | 143.759 | 16.387 | 11.40 | 5.32 | 392 |
 | shd_tdpl_inv_x1 | typ | case | 28.202 | 28.164 | 28.239 | 0.075 | 0.26 | 0.13 | 130 |
 | shd_tdpl_inv_x1 | typ | swap | 28.203 | 28.190 | 28.216 | 0.026 | 0.09 | 0.04 | 145 |
 | shd_tdpl_inv_x1 | typ | double | 38.430 | 38.390 | 38.469 | 0.079 | 0.21 | 0.10 | 99 |
 | shd_tdpl_inv_x1 | slow | case | 23.013 | 22.983 | 23.043 | 0.060 | 0.26 | 0.13 | 218 |
 | shd_tdpl_inv_x1 | slow | swap | 23.014 | 23.001 | 23.027 | 0.025 | 0.11 | 0.05 | 243 |
 | shd_tdpl_inv_x1 | slow | double | 31.233 | 31.201 | 31.265 | 0.064 | 0.20 | 0.10 | 168 |
-| shd_tdpl_phgen_x1 | typ | case | 967.209 | 966.531 | 967.866 | 1.335 | 0.14 | 0.05 | 1249 |
-| shd_tdpl_phgen_x1 | slow | case | 775.015 | 773.886 | 776.123 | 2.237 | 0.29 | 0.10 | 2024 |
 | shd_tdpl_xor2_x1 | typ | case | 34.956 | 34.860 | 35.063 | 0.204 | 0.58 | 0.20 | 223 |
 | shd_tdpl_xor2_x1 | typ | swap | 34.916 | 34.771 | 35.039 | 0.268 | 0.77 | 0.24 | 217 |
 | shd_tdpl_xor2_x1 | typ | double | 45.123 | 45.014 | 45.262 | 0.249 | 0.55 | 0.18 | 198 |
@@ -51,7 +110,28 @@ Delay: data-to-output (last input rail rising to the falling output rail, 50%).
 | shd_tdpl_xor2_x1 | slow | swap | 28.143 | 28.032 | 28.234 | 0.202 | 0.72 | 0.23 | 366 |
 | shd_tdpl_xor2_x1 | slow | double | 36.332 | 36.263 | 36.446 | 0.183 | 0.50 | 0.18 | 334 |
 
+What the numbers show (typ):
+
+- inverter: SABL dE 5.92 / 5.96 / 12.02 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 4 of 4 transitions to the other side of the mean. TDPL dE 0.075 / 0.026 / 0.079 fJ; its mean rises 10.23 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 1 cost 0.072 fJ more than the rest (0.072 / 0.024 / 0.075 fJ over the three load sets).
+- AND/NAND: SABL dE 6.21 / 5.92 / 12.44 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 16 of 16 transitions to the other side of the mean. TDPL dE 0.533 / 0.484 / 0.607 fJ; its mean rises 10.22 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 2 cost 0.467 fJ more than the rest (0.467 / 0.408 / 0.552 fJ over the three load sets).
+- XOR/XNOR: SABL dE 5.99 / 5.94 / 11.73 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 16 of 16 transitions to the other side of the mean. TDPL dE 0.204 / 0.268 / 0.249 fJ; its mean rises 10.17 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 0 cost 0.121 fJ more than the rest (0.121 / 0.109 / 0.159 fJ over the three load sets).
+
+TDPL's dE is below SABL's for every function, corner and load set. SABL's spread is the charge of the rail that fell in the previous cycle, recharged in pre-charge, so it
+tracks the rails' load difference: doubled loads double dE, and swapped loads mirror which transitions are
+expensive (every one crosses the mean): same dE, the data still leaks. TDPL charges and discharges both rails every cycle, so its loads add a constant to
+the mean and hardly move dE (inverter, doubled loads: dE 0.075 -> 0.079 fJ). What TDPL keeps is internal, not
+load-borne (the same residual under all three load sets). In the AND, for value 2 (A=1, B=0) the middle node N1 of the
+A-B stack hangs, through A, on the node under the rail that stays high (B is off), takes charge from that
+rail during evaluate, and the cross-coupled PMOS restores it from VDD; for the other values N1 sits on the
+falling side or on the footer. TDPL leaves out SABL's always-on device between the two pull-down tops
+(README); whether it would even this out here was not measured. The XOR's smaller residual was not traced.
+Part of TDPL's lower NED is only its larger energy: its mean is 1.8x (inverter), 1.7x (AND/NAND), 1.9x (XOR/XNOR) SABL's, a constant
+waste that divides NED without making the cell safer. Judged by dE, SABL/TDPL is, against NED:
+79.1x / 118.0x (inverter), 11.7x / 18.0x (AND/NAND), 29.4x / 47.5x (XOR/XNOR) (dE / NED, typ, case loads).
+
 ## Energy per transition (fJ), case loads
+
+Transition prev>next, values with the first input most significant.
 
 - shd_sabl_and2_x1 typ: 0>0: 19.918, 0>1: 19.915, 1>0: 19.538, 0>2: 19.711, 2>0: 19.841, 0>3: 19.054, 3>1: 14.532, 1>1: 19.505, 1>2: 19.453, 2>1: 19.822, 1>3: 18.704, 3>2: 14.404, 2>2: 19.679, 2>3: 18.988, 3>3: 13.706, 3>0: 14.554
 - shd_sabl_and2_x1 slow: 0>0: 15.934, 0>1: 15.932, 1>0: 15.646, 0>2: 15.813, 2>0: 15.861, 0>3: 15.470, 3>1: 11.444, 1>1: 15.624, 1>2: 15.597, 2>1: 15.848, 1>3: 15.204, 3>2: 11.369, 2>2: 15.770, 2>3: 15.405, 3>3: 11.007, 3>0: 11.458
@@ -69,3 +149,11 @@ Delay: data-to-output (last input rail rising to the falling output rail, 50%).
 - shd_tdpl_phgen_x1 slow: 0>0: 775.244, 0>1: 776.123, 1>1: 774.805, 1>0: 773.886
 - shd_tdpl_xor2_x1 typ: 0>0: 35.038, 0>1: 34.974, 1>0: 35.063, 0>2: 34.863, 2>0: 35.032, 0>3: 34.905, 3>1: 34.999, 1>1: 34.939, 1>2: 34.887, 2>1: 35.030, 1>3: 34.877, 3>2: 34.881, 2>2: 34.860, 2>3: 34.962, 3>3: 34.934, 3>0: 35.055
 - shd_tdpl_xor2_x1 slow: 0>0: 28.237, 0>1: 28.177, 1>0: 28.252, 0>2: 28.103, 2>0: 28.237, 0>3: 28.116, 3>1: 28.190, 1>1: 28.158, 1>2: 28.116, 2>1: 28.208, 1>3: 28.100, 3>2: 28.117, 2>2: 28.104, 2>3: 28.148, 3>3: 28.132, 3>0: 28.251
+- sg13g2_inv_1 typ: 0>0: 0.000, 0>1: -0.999, 1>1: -0.001, 1>0: 12.453
+- sg13g2_inv_1 slow: 0>0: 0.000, 0>1: -0.649, 1>1: 0.001, 1>0: 9.997
+- sg13g2_nand2_1 typ: 0>0: 0.020, 0>1: -2.294, 1>0: 2.340, 0>2: -1.769, 2>0: 2.911, 0>3: -2.234, 3>1: 13.353, 1>1: 0.000, 1>2: 0.846, 2>1: 0.614, 1>3: -0.455, 3>2: 15.060, 2>2: 0.038, 2>3: -0.374, 3>3: 0.000, 3>0: 16.213
+- sg13g2_nand2_1 slow: 0>0: 0.022, 0>1: -1.748, 1>0: 1.786, 0>2: -1.277, 2>0: 2.240, 0>3: -1.473, 3>1: 10.700, 1>1: 0.000, 1>2: 0.719, 2>1: 0.490, 1>3: -0.146, 3>2: 12.052, 2>2: 0.042, 2>3: -0.088, 3>3: 0.002, 3>0: 12.874
+- sg13g2_and2_1 typ: 0>0: 0.017, 0>1: -1.711, 1>0: 1.758, 0>2: -1.247, 2>0: 2.245, 0>3: 10.593, 3>1: 8.596, 1>1: 0.001, 1>2: 0.747, 2>1: 0.529, 1>3: 11.972, 3>2: 10.068, 2>2: 0.032, 2>3: 12.061, 3>3: 0.000, 3>0: 10.937
+- sg13g2_and2_1 slow: 0>0: 0.020, 0>1: -1.304, 1>0: 1.343, 0>2: -0.887, 2>0: 1.732, 0>3: 8.728, 3>1: 6.806, 1>1: 0.001, 1>2: 0.632, 2>1: 0.427, 1>3: 9.768, 3>2: 7.970, 2>2: 0.037, 2>3: 9.829, 3>3: 0.002, 3>0: 8.597
+- sg13g2_xor2_1 typ: 0>0: 0.000, 0>1: 11.642, 1>0: 11.538, 0>2: 10.703, 2>0: 12.703, 0>3: -4.603, 3>1: 19.298, 1>1: 0.038, 1>2: 0.482, 2>1: 2.974, 1>3: -1.653, 3>2: 16.750, 2>2: 0.017, 2>3: -0.337, 3>3: 0.030, 3>0: 18.686
+- sg13g2_xor2_1 slow: 0>0: 0.001, 0>1: 9.598, 1>0: 9.099, 0>2: 8.935, 2>0: 9.936, 0>3: -3.232, 3>1: 15.313, 1>1: 0.046, 1>2: 0.427, 2>1: 2.334, 1>3: -0.989, 3>2: 13.444, 2>2: 0.024, 2>3: -0.015, 3>3: 0.041, 3>0: 14.646

@@ -2,8 +2,10 @@
 
 The characteriser (shdchar: `scripts/char/char.tcl`, `charlib.tcl`, `libgen.tcl`) simulates every
 table point of every arc of a cell in ngspice on the extracted netlist (`build/cells/<c>/ext/ctx_<c>.pex.spice`),
-on the kit's own 7 x 7 index points (input transition x output load), one deck per load, ideal ramps
-(20-80 % transition = kit's convention, delays 50-50 %), each instance with its own supply for energy.
+on the kit's own 7 x 7 index points (input transition x output load), one deck per table point, ideal ramps
+(20-80 % transition = kit's convention, delays 50-50 %), the supply charge read from a charge meter (see
+*Time steps* below). The Liberty header names the characteriser; numbers are printed with 4 significant
+digits (3 for energies and leakage), so the same results give the same file.
 
 - **Phase controls are clocks** (`clock : true`). TDPL: `EVAL` rising_edge -> the evaluated rail falls (data
   set up before evaluate); `DIS` rising_edge -> the rail still high falls (discharge); `PRE_N` falling_edge and
@@ -20,7 +22,9 @@ on the kit's own 7 x 7 index points (input transition x output load), one deck p
   `fall_constraint` only (scalar, at mid slew and load): a rail left high from the previous cycle (the rails
   are high during discharge) must have fallen by then, or it pulls down the wrong output rail. Found by
   bisection (23 ps) on the latest fall that still evaluates correctly (the kept rail above 80 % VDD, the
-  evaluated one below 20 %). A negative value means the rail may still be falling that long after the edge.
+  evaluated one below 20 %). A negative value means the rail may still be falling that long after the edge;
+  -4 is the end of the search (the rail can linger 4 ns without harm, the pull-down it opens is cut off by
+  the other rails' evaluation first).
 - **No hold constraint**: once a rail has fallen the cross-coupled pair holds it; a data rail may fall early
   (the next pre-charge does it anyway). There is no physical hold requirement to model.
 - **Internal energy**: pre-charge energy (both rails, minus C*V^2 for each load charged) on the `PRE_N`
@@ -36,3 +40,151 @@ What Liberty cannot say, and these files therefore do not:
 - data-independent energy, the very property of the library: the internal-power tables give one number per
   arc, not the per-transition spread (reports/energy.md has that);
 - the ordering of the three phase clocks (non-overlap) -- the SDC of a design must state the waveforms.
+
+### The flip-flop (`shd_tdpl_dff_x1`): an `ff` group with two clocks
+
+Its Verilog model (and `scripts/sim/seq.tcl`) say: during evaluate the input stage takes the first data
+rail to rise and the SR latch takes that value; the stage is spent at `DIS` rising (discharge), so **`DIS`
+rising is the capturing edge**. The output rails evaluate at the **next `EVAL` rising** from the value the
+latch holds (Q falls for a stored 0, Q_N for a stored 1: read from the model, not from the names), are
+discharged at `DIS` rising and pre-charged at `PRE_N`/`DIS` falling, exactly like a combinational cell's.
+So the Liberty cell is a master-slave flip-flop:
+- `ff (IQ, IQN) { next_state : "D"; clocked_on : "DIS"; clocked_on_also : "EVAL"; }`: master on the
+  capturing edge, slave (the output) on the next evaluate edge; `D_N` is the other rail of the same bit.
+- Q/Q_N: `EVAL` rising_edge (fall tables), `DIS` rising_edge (fall), `PRE_N` and `DIS` falling_edge
+  (rise, one table), NLDM 7 x 7 over the slew of the related clock pin and the load on the rail; no
+  `function` (dual-rail, as Y/Y_N). Internal energy as for the combinational cells, and the capture of a
+  data rail (input stage, latch) as `rise_power` of that rail's pin (1-D over its slew).
+- Constraints of each data rail (scalar, kit index 2 slew on every pin, the smallest load on Q/Q_N: the
+  capture window closes when the kept output rail is discharged, soonest with the smallest load):
+  - `setup_rising` on `DIS`, `rise_constraint`: the latest arrival of the value's rail that is still stored
+    (found by bisection, 31 ps), less a guard of 50 ps: at the very boundary the input stage resolves
+    arbitrarily slowly (metastable) and no hold value could cover it. The window closes after `DIS` rises
+    (the interlock waits for the output rails), so the raw boundary is after the edge at the case-study loads
+    (`reports/sequential.md`: -103 ps, 5.5 fF and the generator's own `DIS` slew); at 1 fF and a 0.29 ns
+    ramp it is before it. Typical: D 0.175 ns, D_N 0.050 ns (guard included); slow: 0.269 / 0.081 ns.
+  - `hold_rising` on `DIS`, `rise_constraint`: the other rail rises after `DIS`, when its driver is
+    discharged; with the value's rail at the setup limit, the earliest that rise may come. Setup and hold
+    together guarantee the capture; an STA tool checks the hold on the discharge paths (`DIS` -> driver
+    rail -> inverter -> `D_N`) against the same `DIS` edge. Typical -0.06 / -0.03 ns, slow -0.03 ns.
+  - `setup_rising` on `EVAL`, `fall_constraint`: the reset-before-evaluate requirement of the input stage,
+    as for the combinational cells (a rail still high at `EVAL` is captured at once). Typical -0.34 /
+    -0.25 ns, slow -0.56 / -0.41 ns (the rail may still be falling that long after the edge).
+  - OpenSTA, on a generator driving two flip-flops through `shd_inv_x1` with the SDC below, times exactly
+    these paths: `EVAL` -> Q_N -> inverter -> D against the next `DIS` (setup), `PRE_N` -> Q_N (pre-charge) ->
+    inverter -> D falling against the next `EVAL` (reset), `DIS` -> Q_N (discharge) -> inverter -> D against
+    the same `DIS` (hold).
+
+Liberty cannot say that the slave (Q) evaluates one evaluate phase after the master captured, that D/D_N
+are one-hot monotonic rails, or that the capture window closes through an interlock on the output rails
+(the setup depends on the Q load; the table gives the most demanding, smallest-load value).
+
+### The phase generator (`shd_tdpl_phgen_x1`)
+
+One clock input (`CK`, the pin its model's `always @(posedge ...)` is clocked on), the three phase lines as
+outputs. From the model (its state registers preset, then clocked): which clock edge moves each output
+(here every output edge follows a `CK` rising edge), and the cycle: `PRE_N` and `EVAL` rise together and
+fall together (the gates only order them: `PRE_N` rises before `EVAL`, falls after it), `DIS` rises one
+period later, all three fall on the same edge; one TDPL cycle is three `CK` periods. The circuit starts from
+whatever state it powers up in; after one period of warm-up every output edge is measured on the clock edge
+the model names (edge kind and place in the cycle), or the run fails.
+- Each output: `CK` rising_edge, `cell_rise`/`rise_transition` and `cell_fall`/`fall_transition`, 7 x 7
+  over the `CK` slew and the load on that output. All three lines carry the same load at each table point:
+  the outputs wait for one another (`EVAL` rises after `PRE_N` has risen, `PRE_N` falls after `EVAL` and `DIS`
+  have fallen), so a table holds for equally loaded lines; with a lightly loaded `PRE_N` and a heavy `EVAL`
+  the real `CK` -> `PRE_N` fall is later than the table says.
+- Internal energy: each `CK` edge's window shared by the outputs it switches (minus C*V^2 on a rise);
+  edges that switch none (the falling ones: master latches only) as `CK` pin power.
+- `generated_clock` groups (`clock_pin`, `master_pin : CK`, `edges`) record the waveforms:
+  `PRE_N` and `EVAL` `"1 5 7"`, `DIS` `"3 5 9"` (master edges counted from the rising edge that starts
+  evaluate). Liberty allows this group in a cell; STA tools use it at most as a hint (OpenSTA reads it without
+  a word and ignores it). The design's SDC must declare the clocks itself:
+
+```
+create_clock -name CK -period 3.0 [get_ports CK]
+create_generated_clock -name PRE_N -source [get_ports CK] -edges {1 5 7} [get_pins u_phgen/PRE_N]
+create_generated_clock -name EVAL  -source [get_ports CK] -edges {1 5 7} [get_pins u_phgen/EVAL]
+create_generated_clock -name DIS   -source [get_ports CK] -edges {3 5 9} [get_pins u_phgen/DIS]
+set_propagated_clock [all_clocks]
+```
+
+  With propagated clocks the tool adds the generator's `CK` -> phase delays (the arcs above) and the line
+  delays, so the non-overlap gaps (`PRE_N` rising before `EVAL`, `DIS` falling before `EVAL`, `EVAL` falling
+  before `PRE_N`) appear as the differences of those latencies; nothing in Liberty or SDC checks them as
+  constraints (`reports/sequential.md` measures them). The phase at power-up (which `CK` edge starts
+  evaluate) is not fixed; the SDC picks one, which is the same for every register on the lines.
+
+### The rail that stays high
+
+While one output rail evaluates the other must stay high, but nothing drives it: its pre-charge device is
+off and its keeper is gated by the falling rail. The previous author's check (above 80 % VDD throughout)
+failed `shd_tdpl_xor2_x1` at 1 fF. Waveforms (typical, 0.031 ns ramps, 1 fF, a 5 ps reference run):
+- The dip is deepest as the evaluating rail crosses ~0.45 V, not when the early rails arrive: Y_N falls from
+  1.18 to 0.90 V (75 % VDD) in cycle "A_N early, B_N late" while Y falls, is below 80 % VDD for 150-165 ps
+  and back above 1.1 V within 0.3 ns, when Y is low enough for the keeper (MP5) to conduct. Slow corner:
+  0.81 V (75 %), 275 ps below 80 %.
+- Two causes, each measured: the coupling capacitance between the rails, 1.76 fF in this layout (0.79 fF
+  in `shd_tdpl_inv_x1`, 0.81 fF in `shd_tdpl_and2_x1`): set to 0 in a copy of the netlist, the worst dip is
+  1.013 V instead of 0.900 V, so ~0.11 V of the 0.28 V; and charge drawn from the kept rail into the
+  pull-down nodes under it (W, and N1 through A_N) through the NMOS gated by the falling rail, while that
+  rail is still above threshold: W and N1 sit at VDD - Vtn (0.83 / 0.79 V, charged through the early rail
+  during pre-charge, not discharged) and are pulled down with X and N2 as the late rail opens the path.
+- The internal nodes start discharged only when the early rails arrive with or after `EVAL` (as in a
+  pipeline; the bench sets them during pre-charge): that costs the kept rail 0.22 V at once, but from 1.39 V
+  (the rails float above VDD after the `PRE_N` edge kicks them), and the dip at the late rail is the same
+  (0.895 V).
+
+What matters is what the next stage reads: every dual-rail output feeds a static `shd_inv_x1`. The
+criterion is therefore (`char::keep_check`, every table point, every cycle): the kept rail never falls below
+the inverter's **VIH** (its upper unity-gain point, from a DC sweep of its extracted netlist at the same
+corner: 0.677 V typical, 0.612 V slow; VIL 0.531 / 0.480 V), and it is **back above 80 % VDD 0.1 ns before
+the evaluate phase ends** (`DIS` rises, `CLK` falls), where the benches sample it. Above VIH the inverter's
+output stays below the next stage's NMOS threshold, so the dip cannot evaluate anything downstream; the
+80 % restore keeps the old requirement where it is meaningful. The worst dip of each cell, its point and
+the VIH it is held against are in its `.res` (`extra dip`) and in `reports/library.md`. Over all 49 table
+points `shd_tdpl_xor2_x1` dips to 0.874 V (73 % VDD, typical) and 0.810 V (75 %, slow): 0.20 V above
+VIH at both corners, and back above 80 % VDD when read (1.199 / 1.078 V). Every other cell stays above 81 %.
+A layout change that separates its Y and Y_N straps would take ~0.11 V off the dip; it is not done here.
+
+### Time steps and windows
+
+Measured against reference runs of the same benches (Gear, 5 ps largest step, reltol 1e-4, chgtol 1e-17),
+typical corner, all 49 points: `shd_tdpl_and2_x1` (637 values per quantity) and `shd_inv_x1` (98):
+
+| decks | cell | delay max / mean | transition max / mean / p95 | energy max | CPU |
+|---|---|---|---|---|---|
+| previous: trap trtol=1, tmax 20-140 ps, 7 points a deck | and2 | 3.75 % / 0.16 % | 5.6 % / 0.21 % / 0.8 % | 0.22 fJ | 219 s |
+| previous | inv | 6.95 % / 0.31 % | 20.3 % / 1.1 % | | |
+| now: Gear trtol=1 chgtol=1e-16, tmax 100 ps, one point a deck, charge meter | and2 | 0.99 % / 0.14 % | 2.48 % / 0.49 % / 1.51 % | 0.08 fJ | 95 s |
+| now | inv | 1.04 % / 0.30 % | 2.66 % / 1.29 % | 0.09 fJ | 9 s |
+| now, but tmax 1 ns | and2 | 0.95 % / 0.20 % | 2.84 % / 0.90 % / 1.84 % | 0.14 fJ | -16 % |
+
+(The previous and2 row is against a reference with the previous benches' windows; against the reference of
+the present benches the same tables are 3.7 % / 0.18 % off: the shorter windows change little.) Against the committed `lib/`, the regenerated tables of the combinational
+cells differ by 0.2-0.5 % on average, at most 2-7 % in delay and 3-15 % in transition, all at the fastest
+points where the previous decks were off.
+
+- chgtol: the default 1e-14 C exceeds the charge on these nodes (a few fC), so the truncation error of a
+  fast edge is not checked at all and a 20 ps edge gets long steps; 1e-16 C makes the error control work.
+  This, not tmax, is what the old decks lacked (transitions 5-20 % off at tmax 100 ps without it).
+- Gear: the trapezoidal rule rings on femtofarad nodes; one single-point deck aborted ("timestep too small").
+- One point per deck: seven instances in one deck share every time step any of them needs; separately
+  they cost half (measured), and each deck's windows follow its own ramp and load.
+- Energy: `meas integ` sums the Gear-integrated supply current with the trapezoid rule and loses charge on
+  long steps (2 fJ of a 2.5 fJ evaluation at 1 ns). Each supply now drives a charge meter (a current-
+  controlled source into 1 pF, integrated by the simulator itself, charge-conserving at any step).
+- tmax 100 ps: transitions stay within ~2 % (6 of 637 values above 2 %, max 2.5 %); 1 ns saves 16 % CPU
+  and triples the outliers.
+- Windows: ramp + 1 ns + wx + kc x load, per cell (`char::windows`): wx and kc start at 0 and 10 ns/pF and
+  grow when an event (50 % + two transitions) does not end inside its window, which reruns that point. So the
+  fast phase-generator drivers get short windows and the weak SABL XOR long ones.
+- Constraint bisections: 8 halvings of 6 ns for the combinational cells (one deck per step, all rails,
+  4-11 s a cell); the flip-flop's three searches, 6 halvings of 2 ns around the edge (31 ps), one deck per
+  try (the setups and resets together, then the holds), the read-out cycle cut after its evaluate edge:
+  ~130 s a corner, a third of the flip-flop's time.
+- Cost (CPU seconds, typical/slow, this machine): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40,
+  `shd_tdpl_inv_x1` 58/62, `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108,
+  `shd_tdpl_xor2_x1` 139/165, `shd_tdpl_phgen_x1` 219/227, `shd_tdpl_dff_x1` 394/406: 38 CPU minutes for
+  the library (the combinational cells 17, against ~60 before at 280 s a dual cell and corner; the two
+  sequential cells 21: 70-100 transistors, three cycles per flip-flop point). On two cores the
+  characterisation takes ~20 min of CI.

@@ -202,7 +202,11 @@ clean:
 # Every signal pin of every logic cell reachable by the router from our LEF,
 # all pins at once, in all four orientations (tests/pin_access.tcl,
 # scripts/openroad/pin_access.tcl): one line per cell, "ok" or "FAIL <pins>".
-build/tests/pinaccess.txt: $(VW)/shadrail.lef tests/pin_access.tcl scripts/openroad/pin_access.tcl scripts/lib/common.tcl
-	@echo "pa   pin access, $(words $(LOGIC)) cells"; tclsh tests/pin_access.tcl $@ $< $(LOGIC) >/dev/null
+# one job per cell (the flip-flop and the generator take minutes), then joined
+PADEPS := $(VW)/shadrail.lef tests/pin_access.tcl scripts/openroad/pin_access.tcl scripts/lib/common.tcl
+build/tests/pa/%.txt: $(PADEPS)
+	@echo "pa   pin access $*"; mkdir -p build/tests/pa; tclsh tests/pin_access.tcl $@ $< $* >/dev/null
+build/tests/pinaccess.txt: $(LOGIC:%=build/tests/pa/%.txt)
+	@cat $^ > $@.tmp && mv $@.tmp $@
 all: build/tests/pinaccess.txt
 # --- end of per-cell pin access ------------------------------------------------

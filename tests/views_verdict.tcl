@@ -31,6 +31,14 @@ proc views::verdict {cells} {
     set t [read [file join $b tests lefpins.txt]]
     if {$t eq ""} { lappend F "LEF pin check: no result" }
     foreach c $cells { if {![regexp "(?n)^$c ok " $t]} { lappend F "LEF pin check: $c [lindex [regexp -inline "(?n)^$c (.*)\$" $t] 1]" } }
+    # 2b. every signal pin of every logic cell reachable by the router
+    # (tests/pin_access.tcl: one instance per orientation, routed)
+    set t [read [file join $b tests pinaccess.txt]]
+    if {$t eq ""} { lappend F "pin access: no result" }
+    foreach c $cells {
+        if {[regexp {^shd_(tap|fill)} $c]} continue
+        if {![regexp "(?n)^$c (ok|FAIL .*)\$" $t -> v]} { lappend F "pin access: $c not checked" } elseif {$v ne "ok"} { lappend F "pin access: $c $v" }
+    }
     # 3. XOR against the kit: no identical cell
     set t [read [file join $b tests xor.txt]]
     if {$t eq ""} { lappend F "kit XOR: no result" }

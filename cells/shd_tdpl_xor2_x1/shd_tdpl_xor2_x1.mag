@@ -476,12 +476,16 @@ rect 1128 264 1168 304
 rect 1230 264 1270 304
 rect 1476 264 1516 304
 << metal3 >>
-rect 442 264 452 304
+rect 452 304 492 314
+rect 1128 304 1168 314
 rect 492 264 1128 304
-rect 1168 264 1178 304
-rect 1220 264 1230 304
+rect 452 254 492 264
+rect 1128 254 1168 264
+rect 1230 304 1270 314
+rect 1476 304 1516 314
 rect 1270 264 1476 304
-rect 1516 264 1526 304
+rect 1230 254 1270 264
+rect 1476 254 1516 264
 << labels >>
 rlabel metal1 351 174 415 231 0 A
 port 1 nsew signal input

@@ -117,9 +117,11 @@ foreach x [list $R3 $R9 $R10] {
 }
 shd::via1 $R12 $tJ h
 shd::m2v $R12 $tJ [expr {$tV+0.57}]
-foreach x [list $R3 $R9 $R10 $R12] { shd::m3pad $x $tH }
-shd::m3h $tH [expr {$R3-0.15}] [expr {$R9+0.15}]
-shd::m3h $tH [expr {$R10-0.15}] [expr {$R12+0.15}]
+# The Metal3 pads take their end margin vertically, so the N1 and W jumpers
+# end 0.31 apart, as the Metal2 ones did (N1 and W are neighbours).
+foreach x [list $R3 $R9 $R10 $R12] { shd::m3pad $x $tH v }
+shd::m3h $tH $R3 $R9
+shd::m3h $tH $R10 $R12
 
 # Y / YN: Metal2 straps from the NMOS drains, jog to the PMOS drains
 foreach {xn xp} [list $R1 $R2 $R13 $R12] {

@@ -112,12 +112,16 @@ proc flt::summary {} {
         set fl [dict get [string trim [shd::slurp $rf]] failures]
         set nm 0; set nr 0; set no 0
         foreach x $fl {
-            if {[string match "*10% of VDD*" $x]} { incr nr } elseif {[string match "*model*" $x]} { incr nm } else { incr no }
+            if {[string match "*10% of VDD*" $x]} { incr nr } elseif {[regexp {\(model\)|model says} $x]} { incr nm } else { incr no }
         }
         set kl [dict get $l klayout]; set ng [dict get $l netgen]
         set m [expr {$nm ? "FAIL ($nm samples)" : ($no ? "FAIL ($no: [lindex [lsearch -all -inline -not -glob $fl *10%*] 0])" : "pass")}]
         set r [expr {$nr ? "FAIL ($nr samples)" : "pass"}]
-        set caught [expr {$kl ne "PASS" || $ng ne "PASS" || $nm || $nr || $no}]
+        # a bench that could not run (no phase edges, no samples) proves
+        # nothing about the fault: only LVS, the model comparison and the
+        # rails-low check count as catching it
+        set caught [expr {$kl ne "PASS" || $ng ne "PASS" || $nm || $nr}]
+        if {$no} { incr bad; puts "FAIL $copy: the bench did not run cleanly: [lindex [lsearch -all -inline -not -glob $fl *10%*] 0]" }
         if {!$caught} { incr bad }
         lappend out [dict create fault $f copy $copy what $what klayout $kl netgen $ng model $m rails $r caught $caught]
     }

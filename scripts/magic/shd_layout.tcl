@@ -149,12 +149,16 @@ proc shd::via1 {x y {dir v}} {
 }
 
 # Metal3 wire (horizontal), and a Via2 at (x,y) with its Metal2/Metal3
-# pads (0.05 on the long side: Metal2 vertical, Metal3 horizontal).
+# pads (0.05 on the long side: Metal2 vertical; Metal3 along dir h|v).
 proc shd::m3h {y x1 x2 {w 0.20}} { rect metal3 $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
-proc shd::m3pad {x y} {
+proc shd::m3pad {x y {dir h}} {
     rect via2 [expr {$x-0.10}] [expr {$y-0.10}] [expr {$x+0.10}] [expr {$y+0.10}]
     rect metal2 [expr {$x-0.10}] [expr {$y-0.15}] [expr {$x+0.10}] [expr {$y+0.15}]
-    rect metal3 [expr {$x-0.15}] [expr {$y-0.10}] [expr {$x+0.15}] [expr {$y+0.10}]
+    if {$dir eq "v"} {
+        rect metal3 [expr {$x-0.10}] [expr {$y-0.15}] [expr {$x+0.10}] [expr {$y+0.15}]
+    } else {
+        rect metal3 [expr {$x-0.15}] [expr {$y-0.10}] [expr {$x+0.15}] [expr {$y+0.10}]
+    }
 }
 
 # Declare a Metal1 pin on the rectangle; ports are numbered in call order.

@@ -67,8 +67,10 @@ step floorplan {
         set a [expr {$a + [$m getWidth]*[$m getHeight]/double($u*$u)}]
         set wmax [expr {max($wmax, [$m getWidth]/double($u))}]
     }
-    # gap = 2*TAP_DIST - wtap; (gap/2 + TAP_INSET) <= LU_MAX - 0.5
-    set ::TAP_DIST [expr {floor((2*($::LU_MAX - 0.5 - $::TAP_INSET) + $wtap)/2/0.48)*0.48}]
+    # tapcell leaves gaps of 2*TAP_DIST - 2*wtap between taps (measured:
+    # 39.36 -> 37.44 um); (gap/2 + TAP_INSET) <= LU_MAX - 0.5.  1e-6: the
+    # site count is an integer and 40.32/0.96 must not floor to 41
+    set ::TAP_DIST [expr {floor((2*($::LU_MAX - 0.5 - $::TAP_INSET) + 2*$wtap)/2/0.48 + 1e-6)*0.48}]
     set side [expr {max(40.0, sqrt($a/0.35))}]
     set w [expr {ceil(max($side, 2*$::TAP_DIST + 3*$wtap)/0.48)*0.48}]
     set h [expr {ceil($side/3.78)*3.78}]

@@ -231,7 +231,13 @@ proc seq::deck {mode corner dff cyc t0 off stop dir} {
     }
     lappend L [sim::inst DUT [sim::pex $dff] {D d D_N dn PRE_N pre_n EVAL eval DIS dis Q q Q_N qn VDD vddd VSS 0}]
     lappend L [sim::loads case q qn]
-    lappend L ".tran 10p ${stop}n"
+    # uic: every node starts at 0 V instead of a DC solution.  The
+    # generator's two flip-flops are bistable at DC, and which state the
+    # solver picked depended on whatever else was in the deck (the align,
+    # main and sweep decks differ), so the generator started on different CK
+    # edges in different decks.  Powering up from 0 V, its state follows
+    # from its own devices alone; the warm-up cycles absorb the start.
+    lappend L ".tran 10p ${stop}n uic"
     lappend L ".control" "run"
     set wr {v(ck) v(pre_n) v(eval) v(dis) v(d) v(dn) v(q) v(qn)}
     if {$mode ne "align"} {

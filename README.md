@@ -46,9 +46,14 @@ IHP SG13G2 open kit as installed at `/opt/pdk` (0.3.0).
 | `scripts/lvs/`, `scripts/drc/` | schematic conversion for netgen, the abutment-array DRC |
 | `scripts/sim/` | `bench.tcl`/`simlib.tcl`: ngspice benches on extracted netlists and the Icarus comparison |
 | `scripts/flow/` | `cell.tcl` (one step of one cell), `verdict.tcl` (what `make test` asserts) |
-| `scripts/report/` | the Markdown reports |
-| `reports/` | committed reports: `drc.md`, `lvs.md`, `energy.md`, ... |
-| `tests/cases/` | test inputs we wrote; `tests/fixtures/` for anything taken from elsewhere |
+| `scripts/report/` | the Markdown reports, the energy histograms (gnuplot) |
+| `scripts/char/` | the characteriser (`char.tcl`, `charlib.tcl`, `seqlib.tcl`), `libgen.tcl` (Liberty), `phases.md` (how the Liberty models the phases) |
+| `scripts/lef/` | the library LEF from Magic's per-cell LEF, cut layers as obstructions |
+| `scripts/openroad/` | the routed test block (`block.tcl`), the per-cell pin-access check |
+| `scripts/faults/` | the planted faults of the flip-flop and the TDPL inverter |
+| `lef/`, `lib/` | committed library views: `shadrail.lef`, `shadrail_typ_1p20V_25C.lib`, `shadrail_slow_1p08V_125C.lib` |
+| `reports/` | committed reports: `drc.md`, `lvs.md`, `energy.md`, `sequential.md`, `library.md`, `block.md`, `design.md` |
+| `tests/` | view checks (arc re-simulation, damaged copies, pin access, bad inputs); `tests/cases/` test inputs we wrote (the block generator); `tests/fixtures/` for anything taken from elsewhere |
 
 `DEVELOPERS.md` explains the row template and how to add a cell.
 
@@ -58,9 +63,13 @@ IHP SG13G2 open kit as installed at `/opt/pdk` (0.3.0).
 |---|---|
 | `shd_tap` | n-tap to VDD and p-tap to VSS; the only tie in a row (all other cells are tapless) |
 | `shd_fill_1/2/4/8` | fillers, 1 to 8 sites |
-| `shd_inv_x1` | static CMOS inverter between domino stages |
+| `shd_inv_x1`, `shd_inv_x2` | static CMOS inverters between domino stages (x2 for fan-out) |
 | `shd_tdpl_inv_x1` | TDPL inverter/buffer |
-| `shd_sabl_inv_x1` | SABL inverter |
+| `shd_tdpl_and2_x1` | TDPL AND/NAND (Y = A.B, Y_N its complement) |
+| `shd_tdpl_xor2_x1` | TDPL XOR/XNOR |
+| `shd_sabl_inv_x1`, `shd_sabl_and2_x1`, `shd_sabl_xor2_x1` | SABL versions, fully connected pull-down networks, for comparison |
+| `shd_tdpl_dff_x1` | TDPL data flip-flop: input TDPL inverter, transmission-gate set/reset driver, NAND SR latch, output TDPL inverter |
+| `shd_tdpl_phgen_x1` | three-phase generator: `PRE_N`, `EVAL`, `DIS` from one base clock `CK` |
 
 ### Row template
 Cells sit on the kit's `CoreSite` (0.48 x 3.78 um): height 3.78, width a
@@ -81,6 +90,18 @@ cycle charges and discharges both rails whatever the data. In the benches a
 cycle is 9 ns: pre-charge 0.1-2.9 ns, evaluate 3.1-8.9 ns, discharge
 6.1-8.9 ns. An SABL gate has one clock: `CLK`=0 pre-charges, `CLK`=1
 evaluates.
+
+The phase generator makes the three lines from one base clock `CK` of three
+times the TDPL rate (one TDPL cycle = 3 CK periods; the benches use CK = 3 ns,
+a 9 ns cycle). Its phase widths and gaps, measured with its own outputs
+driving the flip-flop and about 32 gates' load per line, are in
+`reports/sequential.md` (typical: `PRE_N` low 2.0 ns, `EVAL` high 6.1 ns,
+`DIS` high 2.9 ns, `EVAL` before `DIS` 2.7 ns, gaps of 0.4-0.5 ns between
+the phases). The flip-flop runs on the same three lines as the logic:
+it captures D while evaluating and shows it on Q/Q_N in the next cycle
+(its `.cdl` explains the interlock that replaces the paper's second phase
+set). How the Liberty files model the phases, and what Liberty cannot say:
+`scripts/char/phases.md`.
 
 Outputs pre-charge high, inputs must start low (domino), so a static
 `shd_inv_x1` sits on each rail between stages. `next.A = inv(prev.Y_N)` (and
@@ -135,7 +156,40 @@ Design decisions, measured on the TDPL inverter's schematic in the same bench
    kit's Verilog). Histograms of the per-transition energies:
    `build/report/energy_<corner>.png` (gnuplot, not committed).
 
-Reports: `reports/drc.md`, `reports/lvs.md`, `reports/energy.md`.
+7. The flip-flop driven by the phase generator's own outputs (extracted
+   netlists of both, case-study loads on Q/Q_N), every data change at both
+   corners, compared with the Verilog models of both in Icarus; both output
+   rails low after discharge; clock-to-Q, setup, hold, phase widths and
+   energy per data transition beside the kit's `sg13g2_dfrbp_1`
+   (`reports/sequential.md`).
+8. Planted faults, made by `scripts/faults/faults.tcl` from the good
+   sources into `build/`: the flip-flop's output rails crossed, and one
+   rail's discharge device removed (in the flip-flop and in the TDPL
+   inverter). Each must fail LVS, the model comparison or the rails-low
+   check; a fault no check catches fails the test.
+9. Library views: `lef/shadrail.lef` and both Liberty files are regenerated
+   and must equal the committed ones; LEF pins on their real shapes; every
+   signal pin of every cell reachable by the router in all four
+   orientations; one arc per cell re-simulated at a table point not used to
+   fit it agrees within 10 %; a KLayout XOR of Activ, GatPoly and Metal1
+   finds no cell equal to a kit `sg13g2_stdcell` cell.
+10. A block using every cell, placed and routed by our plain OpenROAD script
+   (taps at the latch-up distance, fillers, our PDN), zero routing DRC; its
+   merged GDS clean in the kit DRC and LVS-clean (KLayout deep) against
+   OpenROAD's `write_cdl` and our schematics; OpenSTA reads both Liberty
+   files without warnings and times it at both corners (`reports/block.md`).
+11. Damaged copies, each caught by the check that passes on the good cell:
+   a spacing below rule (DRC), a node's only contact removed (LVS), the A
+   and B inputs of the AND swapped (LVS), a LEF pin moved off its shape,
+   a Liberty delay halved (arc check), a kit cell copied (XOR check).
+
+When the layouts or the characteriser change, `make views-update` copies the
+regenerated LEF and Liberty into `lef/` and `lib/`; review the diff and
+commit them.
+
+Reports: `reports/drc.md`, `reports/lvs.md`, `reports/energy.md`,
+`reports/sequential.md`, `reports/library.md`, `reports/block.md`,
+`reports/design.md`.
 
 ## Known limits
 - Parasitic extraction is capacitance only (no resistance): the cells are

@@ -30,10 +30,10 @@ edge, both directions; all at 50 %. Comparisons, not pass marks.
 | AND/NAND | shd_sabl_and2_x1 | SABL | slow | 14.586 | 11.007 | 15.934 | 4.928 | 30.93 | 13.01 | 23.59 | 314 |
 | AND/NAND | sg13g2_nand2_1 | kit static CMOS | slow | 2.262 | -1.748 | 12.874 | 14.623 | 113.58 | 209.52 | 7.26 | 77 |
 | AND/NAND | sg13g2_and2_1 | kit static CMOS | slow | 3.356 | -1.304 | 9.829 | 11.133 | 113.27 | 124.55 | 9.07 | 125 |
-| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | typ | 34.956 | 34.860 | 35.063 | 0.204 | 0.58 | 0.20 | 34.47 | 223 |
+| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | typ | 35.025 | 34.922 | 35.118 | 0.196 | 0.56 | 0.16 | 34.47 | 223 |
 | XOR/XNOR | shd_sabl_xor2_x1 | SABL | typ | 18.735 | 15.725 | 21.716 | 5.991 | 27.59 | 14.29 | 30.84 | 216 |
 | XOR/XNOR | sg13g2_xor2_1 | kit static CMOS | typ | 6.142 | -4.603 | 19.298 | 23.901 | 123.85 | 127.18 | 14.52 | 97 |
-| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | slow | 28.165 | 28.100 | 28.252 | 0.151 | 0.53 | 0.19 | 34.47 | 377 |
+| XOR/XNOR | shd_tdpl_xor2_x1 | TDPL | slow | 28.218 | 28.134 | 28.294 | 0.160 | 0.57 | 0.17 | 34.47 | 376 |
 | XOR/XNOR | shd_sabl_xor2_x1 | SABL | slow | 14.952 | 12.527 | 17.351 | 4.824 | 27.80 | 14.89 | 30.84 | 358 |
 | XOR/XNOR | sg13g2_xor2_1 | kit static CMOS | slow | 4.975 | -3.232 | 15.313 | 18.544 | 121.10 | 123.50 | 14.52 | 155 |
 
@@ -48,8 +48,8 @@ TDPL against SABL, case loads (ratios of the figures above):
 | inverter | slow | 1.79 | 1.00 (+0 %) | 78.4 | 118.5 | 137.4 |
 | AND/NAND | typ | 1.67 | 1.08 (+8 %) | 11.7 | 18.0 | 18.7 |
 | AND/NAND | slow | 1.69 | 1.08 (+8 %) | 11.4 | 17.8 | 19.1 |
-| XOR/XNOR | typ | 1.87 | 1.12 (+12 %) | 29.4 | 47.5 | 70.8 |
-| XOR/XNOR | slow | 1.88 | 1.12 (+12 %) | 31.9 | 52.0 | 76.5 |
+| XOR/XNOR | typ | 1.87 | 1.12 (+12 %) | 30.5 | 49.4 | 89.6 |
+| XOR/XNOR | slow | 1.89 | 1.12 (+12 %) | 30.2 | 49.2 | 87.2 |
 
 Plots: `build/report/energy_typ.png`, `build/report/energy_slow.png` (histogram of the energies per
 transition, TDPL beside SABL per function, one energy scale, as the paper's case-study histogram; not committed).
@@ -103,18 +103,18 @@ transition, TDPL beside SABL per function, one energy scale, as the paper's case
 | shd_tdpl_inv_x1 | slow | case | 23.013 | 22.983 | 23.043 | 0.060 | 0.26 | 0.13 | 218 |
 | shd_tdpl_inv_x1 | slow | swap | 23.014 | 23.001 | 23.027 | 0.025 | 0.11 | 0.05 | 243 |
 | shd_tdpl_inv_x1 | slow | double | 31.233 | 31.201 | 31.265 | 0.064 | 0.20 | 0.10 | 168 |
-| shd_tdpl_xor2_x1 | typ | case | 34.956 | 34.860 | 35.063 | 0.204 | 0.58 | 0.20 | 223 |
-| shd_tdpl_xor2_x1 | typ | swap | 34.916 | 34.771 | 35.039 | 0.268 | 0.77 | 0.24 | 217 |
-| shd_tdpl_xor2_x1 | typ | double | 45.123 | 45.014 | 45.262 | 0.249 | 0.55 | 0.18 | 198 |
-| shd_tdpl_xor2_x1 | slow | case | 28.165 | 28.100 | 28.252 | 0.151 | 0.53 | 0.19 | 377 |
-| shd_tdpl_xor2_x1 | slow | swap | 28.143 | 28.032 | 28.234 | 0.202 | 0.72 | 0.23 | 366 |
-| shd_tdpl_xor2_x1 | slow | double | 36.332 | 36.263 | 36.446 | 0.183 | 0.50 | 0.18 | 334 |
+| shd_tdpl_xor2_x1 | typ | case | 35.025 | 34.922 | 35.118 | 0.196 | 0.56 | 0.16 | 223 |
+| shd_tdpl_xor2_x1 | typ | swap | 34.986 | 34.822 | 35.142 | 0.320 | 0.91 | 0.29 | 216 |
+| shd_tdpl_xor2_x1 | typ | double | 45.186 | 45.075 | 45.309 | 0.234 | 0.52 | 0.15 | 198 |
+| shd_tdpl_xor2_x1 | slow | case | 28.218 | 28.134 | 28.294 | 0.160 | 0.57 | 0.17 | 376 |
+| shd_tdpl_xor2_x1 | slow | swap | 28.197 | 28.071 | 28.304 | 0.233 | 0.82 | 0.28 | 365 |
+| shd_tdpl_xor2_x1 | slow | double | 36.380 | 36.289 | 36.481 | 0.192 | 0.53 | 0.17 | 334 |
 
 What the numbers show (typ):
 
 - inverter: SABL dE 5.92 / 5.96 / 12.02 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 4 of 4 transitions to the other side of the mean. TDPL dE 0.075 / 0.026 / 0.079 fJ; its mean rises 10.23 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 1 cost 0.072 fJ more than the rest (0.072 / 0.024 / 0.075 fJ over the three load sets).
 - AND/NAND: SABL dE 6.21 / 5.92 / 12.44 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 16 of 16 transitions to the other side of the mean. TDPL dE 0.533 / 0.484 / 0.607 fJ; its mean rises 10.22 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 2 cost 0.467 fJ more than the rest (0.467 / 0.408 / 0.552 fJ over the three load sets).
-- XOR/XNOR: SABL dE 5.99 / 5.94 / 11.73 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 16 of 16 transitions to the other side of the mean. TDPL dE 0.204 / 0.268 / 0.249 fJ; its mean rises 10.17 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 0 cost 0.121 fJ more than the rest (0.121 / 0.109 / 0.159 fJ over the three load sets).
+- XOR/XNOR: SABL dE 5.99 / 5.94 / 11.73 fJ (case / swap / double), against a rail-load difference of 5.76 / 5.76 / 11.52 fJ (|C(Y)-C(Y_N)| VDD^2); swapping the loads moves 16 of 16 transitions to the other side of the mean. TDPL dE 0.196 / 0.320 / 0.234 fJ; its mean rises 10.16 fJ with the doubled loads ((C(Y)+C(Y_N)) VDD^2 added: 10.08 fJ). TDPL transitions ending in value 0 cost 0.105 fJ more than the rest (0.105 / 0.079 / 0.143 fJ over the three load sets).
 
 TDPL's dE is below SABL's for every function, corner and load set. SABL's spread is the charge of the rail that fell in the previous cycle, recharged in pre-charge, so it
 tracks the rails' load difference: doubled loads double dE, and swapped loads mirror which transitions are
@@ -127,7 +127,7 @@ falling side or on the footer. TDPL leaves out SABL's always-on device between t
 (README); whether it would even this out here was not measured. The XOR's smaller residual was not traced.
 Part of TDPL's lower NED is only its larger energy: its mean is 1.8x (inverter), 1.7x (AND/NAND), 1.9x (XOR/XNOR) SABL's, a constant
 waste that divides NED without making the cell safer. Judged by dE, SABL/TDPL is, against NED:
-79.1x / 118.0x (inverter), 11.7x / 18.0x (AND/NAND), 29.4x / 47.5x (XOR/XNOR) (dE / NED, typ, case loads).
+79.1x / 118.0x (inverter), 11.7x / 18.0x (AND/NAND), 30.5x / 49.4x (XOR/XNOR) (dE / NED, typ, case loads).
 
 ## Energy per transition (fJ), case loads
 
@@ -141,14 +141,14 @@ Transition prev>next, values with the first input most significant.
 - shd_sabl_xor2_x1 slow: 0>0: 17.323, 0>1: 17.076, 1>0: 12.904, 0>2: 17.105, 2>0: 12.775, 0>3: 17.351, 3>1: 16.973, 1>1: 12.633, 1>2: 12.719, 2>1: 12.527, 1>3: 12.926, 3>2: 17.061, 2>2: 12.552, 2>3: 12.802, 3>3: 17.264, 3>0: 17.243
 - shd_tdpl_and2_x1 typ: 0>0: 30.251, 0>1: 30.280, 1>0: 30.224, 0>2: 30.737, 2>0: 30.229, 0>3: 30.324, 3>1: 30.233, 1>1: 30.253, 1>2: 30.726, 2>1: 30.258, 1>3: 30.297, 3>2: 30.718, 2>2: 30.734, 2>3: 30.302, 3>3: 30.277, 3>0: 30.204
 - shd_tdpl_and2_x1 slow: 0>0: 24.479, 0>1: 24.504, 1>0: 24.464, 0>2: 24.886, 2>0: 24.469, 0>3: 24.551, 3>1: 24.478, 1>1: 24.488, 1>2: 24.879, 2>1: 24.494, 1>3: 24.536, 3>2: 24.876, 2>2: 24.885, 2>3: 24.541, 3>3: 24.526, 3>0: 24.454
-- shd_tdpl_dff_x1 typ: 0>0: 159.187, 0>1: 178.771, 1>1: 162.735, 1>0: 177.180
-- shd_tdpl_dff_x1 slow: 0>0: 127.372, 0>1: 141.324, 1>1: 129.231, 1>0: 143.759
+- shd_tdpl_dff_x1 typ: 0>0: 159.224, 0>1: 178.764, 1>1: 162.725, 1>0: 177.214
+- shd_tdpl_dff_x1 slow: 0>0: 127.402, 0>1: 141.317, 1>1: 129.225, 1>0: 143.789
 - shd_tdpl_inv_x1 typ: 0>0: 28.164, 0>1: 28.236, 1>1: 28.239, 1>0: 28.167
 - shd_tdpl_inv_x1 slow: 0>0: 22.983, 0>1: 23.041, 1>1: 23.043, 1>0: 22.985
-- shd_tdpl_phgen_x1 typ: 0>0: 967.460, 0>1: 967.866, 1>1: 966.981, 1>0: 966.531
-- shd_tdpl_phgen_x1 slow: 0>0: 775.244, 0>1: 776.123, 1>1: 774.805, 1>0: 773.886
-- shd_tdpl_xor2_x1 typ: 0>0: 35.038, 0>1: 34.974, 1>0: 35.063, 0>2: 34.863, 2>0: 35.032, 0>3: 34.905, 3>1: 34.999, 1>1: 34.939, 1>2: 34.887, 2>1: 35.030, 1>3: 34.877, 3>2: 34.881, 2>2: 34.860, 2>3: 34.962, 3>3: 34.934, 3>0: 35.055
-- shd_tdpl_xor2_x1 slow: 0>0: 28.237, 0>1: 28.177, 1>0: 28.252, 0>2: 28.103, 2>0: 28.237, 0>3: 28.116, 3>1: 28.190, 1>1: 28.158, 1>2: 28.116, 2>1: 28.208, 1>3: 28.100, 3>2: 28.117, 2>2: 28.104, 2>3: 28.148, 3>3: 28.132, 3>0: 28.251
+- shd_tdpl_phgen_x1 typ: 0>0: 967.509, 0>1: 967.915, 1>1: 967.030, 1>0: 966.580
+- shd_tdpl_phgen_x1 slow: 0>0: 775.285, 0>1: 776.162, 1>1: 774.845, 1>0: 773.928
+- shd_tdpl_xor2_x1 typ: 0>0: 35.094, 0>1: 35.003, 1>0: 35.118, 0>2: 35.008, 2>0: 35.091, 0>3: 34.950, 3>1: 35.026, 1>1: 34.969, 1>2: 35.034, 2>1: 35.057, 1>3: 34.922, 3>2: 35.027, 2>2: 35.003, 2>3: 35.007, 3>3: 34.979, 3>0: 35.113
+- shd_tdpl_xor2_x1 slow: 0>0: 28.280, 0>1: 28.199, 1>0: 28.293, 0>2: 28.217, 2>0: 28.281, 0>3: 28.150, 3>1: 28.211, 1>1: 28.180, 1>2: 28.231, 2>1: 28.229, 1>3: 28.134, 3>2: 28.231, 2>2: 28.218, 2>3: 28.182, 3>3: 28.166, 3>0: 28.294
 - sg13g2_inv_1 typ: 0>0: 0.000, 0>1: -0.999, 1>1: -0.001, 1>0: 12.453
 - sg13g2_inv_1 slow: 0>0: 0.000, 0>1: -0.649, 1>1: 0.001, 1>0: 9.997
 - sg13g2_nand2_1 typ: 0>0: 0.020, 0>1: -2.294, 1>0: 2.340, 0>2: -1.769, 2>0: 2.911, 0>3: -2.234, 3>1: 13.353, 1>1: 0.000, 1>2: 0.846, 2>1: 0.614, 1>3: -0.455, 3>2: 15.060, 2>2: 0.038, 2>3: -0.374, 3>3: 0.000, 3>0: 16.213

@@ -24,10 +24,10 @@ discharged) -- a dual-rail cell spends it every cycle, whatever the data.
 | shd_sabl_xor2_x1 | 30.84 | 0.5848 | 24.30 | sg13g2_xor2_1 | 14.5152 | 0.2003 | 9.82 |
 | shd_tap | 5.44 | - | - | - | - | - | - |
 | shd_tdpl_and2_x1 | 25.40 | 0.4312 | 17.78 | sg13g2_and2_1 | 9.072 | 0.1698 | 12.27 |
-| shd_tdpl_dff_x1 | 112.49 | 0.4596 | 178.18 | sg13g2_dfrbp_1 | 52.6176 | 0.2870 | 93.81 |
+| shd_tdpl_dff_x1 | 112.49 | 0.4597 | 178.17 | sg13g2_dfrbp_1 | 52.6176 | 0.2870 | 93.81 |
 | shd_tdpl_inv_x1 | 19.96 | 0.4110 | 16.04 | sg13g2_inv_1 | 5.4432 | 0.1519 | 3.37 |
-| shd_tdpl_phgen_x1 | 141.52 | 1.1668 | 464.97 | - | - | - | - |
-| shd_tdpl_xor2_x1 | 34.47 | 0.5679 | 22.53 | sg13g2_xor2_1 | 14.5152 | 0.2003 | 9.82 |
+| shd_tdpl_phgen_x1 | 143.34 | 1.1668 | 464.96 | - | - | - | - |
+| shd_tdpl_xor2_x1 | 34.47 | 0.5680 | 22.53 | sg13g2_xor2_1 | 14.5152 | 0.2003 | 9.82 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
@@ -46,8 +46,8 @@ discharged) -- a dual-rail cell spends it every cycle, whatever the data.
 | shd_tdpl_and2_x1 | 25.40 | 0.6977 | 15.02 | sg13g2_and2_1 | 9.072 | 0.2478 | 9.77 |
 | shd_tdpl_dff_x1 | 112.49 | 0.7413 | 144.02 | sg13g2_dfrbp_1 | 52.6176 | 0.4323 | 74.99 |
 | shd_tdpl_inv_x1 | 19.96 | 0.6621 | 13.42 | sg13g2_inv_1 | 5.4432 | 0.2049 | 2.79 |
-| shd_tdpl_phgen_x1 | 141.52 | 1.8666 | 370.92 | - | - | - | - |
-| shd_tdpl_xor2_x1 | 34.47 | 0.9338 | 19.03 | sg13g2_xor2_1 | 14.5152 | 0.2971 | 8.01 |
+| shd_tdpl_phgen_x1 | 143.34 | 1.8666 | 370.92 | - | - | - | - |
+| shd_tdpl_xor2_x1 | 34.47 | 0.9341 | 19.03 | sg13g2_xor2_1 | 14.5152 | 0.2971 | 8.01 |
 
 ## The rail that stays high
 
@@ -62,16 +62,16 @@ point and cycle of each cell:
 | shd_sabl_and2_x1 | slow | 0.917 | 85 | 0.612 | 0.305 | 1.263 / 0.001 | Y_N (Y) | 1.080 |
 | shd_sabl_inv_x1 | typ | 1.010 | 84 | 0.677 | 0.332 | 0.6408 / 0.001 | Y (Y_N) | 1.200 |
 | shd_sabl_inv_x1 | slow | 0.914 | 85 | 0.612 | 0.302 | 1.263 / 0.001 | Y (Y_N) | 1.080 |
-| shd_sabl_xor2_x1 | typ | 0.978 | 81 | 0.677 | 0.300 | 0.0186 / 0.001 | Y (Y_N) | 1.200 |
+| shd_sabl_xor2_x1 | typ | 0.979 | 82 | 0.677 | 0.302 | 0.0186 / 0.001 | Y (Y_N) | 1.200 |
 | shd_sabl_xor2_x1 | slow | 0.879 | 81 | 0.612 | 0.267 | 0.0186 / 0.001 | Y (Y_N) | 1.080 |
 | shd_tdpl_and2_x1 | typ | 1.091 | 91 | 0.677 | 0.414 | 0.3294 / 0.001 | Y (Y_N) | 1.199 |
 | shd_tdpl_and2_x1 | slow | 0.985 | 91 | 0.612 | 0.373 | 0.6408 / 0.001 | Y (Y_N) | 1.079 |
-| shd_tdpl_dff_x1 | typ | 1.109 | 92 | 0.677 | 0.431 | 0.6408 / 0.001 | Q (Q_N) | 1.199 |
+| shd_tdpl_dff_x1 | typ | 1.109 | 92 | 0.677 | 0.432 | 0.6408 / 0.001 | Q (Q_N) | 1.199 |
 | shd_tdpl_dff_x1 | slow | 0.999 | 92 | 0.612 | 0.387 | 1.263 / 0.001 | Q (Q_N) | 1.075 |
-| shd_tdpl_inv_x1 | typ | 1.029 | 86 | 0.677 | 0.351 | 0.174 / 0.001 | Y_N (Y) | 1.192 |
+| shd_tdpl_inv_x1 | typ | 1.028 | 86 | 0.677 | 0.351 | 0.174 / 0.001 | Y_N (Y) | 1.192 |
 | shd_tdpl_inv_x1 | slow | 0.929 | 86 | 0.612 | 0.317 | 0.3294 / 0.001 | Y_N (Y) | 1.079 |
 | shd_tdpl_xor2_x1 | typ | 0.874 | 73 | 0.677 | 0.197 | 0.174 / 0.001 | Y (Y_N) | 1.199 |
-| shd_tdpl_xor2_x1 | slow | 0.810 | 75 | 0.612 | 0.198 | 1.263 / 0.001 | Y (Y_N) | 1.078 |
+| shd_tdpl_xor2_x1 | slow | 0.810 | 75 | 0.612 | 0.199 | 1.263 / 0.001 | Y (Y_N) | 1.078 |
 
 ## How the Liberty files model the phases (draft for the README)
 
@@ -161,8 +161,9 @@ outputs. From the model (its state registers preset, then clocked): which clock 
 (here every output edge follows a `CK` rising edge), and the cycle: `PRE_N` and `EVAL` rise together and
 fall together (the gates only order them: `PRE_N` rises before `EVAL`, falls after it), `DIS` rises one
 period later, all three fall on the same edge; one TDPL cycle is three `CK` periods. The circuit starts from
-whatever state it powers up in; after one period of warm-up every output edge is measured on the clock edge
-the model names (edge kind and place in the cycle), or the run fails.
+whatever state its operating point gives; from the first clock edge on, every output edge must come on the
+clock edge the model names (edge kind and place in the cycle), or the run fails (a period of warm-up before
+the measured cycle moved the delays by 0.2 % at most, and is not spent).
 - Each output: `CK` rising_edge, `cell_rise`/`rise_transition` and `cell_fall`/`fall_transition`, 7 x 7
   over the `CK` slew and the load on that output. All three lines carry the same load at each table point:
   the outputs wait for one another (`EVAL` rises after `PRE_N` has risen, `PRE_N` falls after `EVAL` and `DIS`
@@ -214,7 +215,8 @@ criterion is therefore (`char::keep_check`, every table point, every cycle): the
 the inverter's **VIH** (its upper unity-gain point, from a DC sweep of its extracted netlist at the same
 corner: 0.677 V typical, 0.612 V slow; VIL 0.531 / 0.480 V), and it is **back above 80 % VDD 0.1 ns before
 the evaluate phase ends** (`DIS` rises, `CLK` falls), where the benches sample it. Above VIH the inverter's
-output stays below the next stage's NMOS threshold, so the dip cannot evaluate anything downstream; the
+output stays below 44 mV (37 mV slow), far under the next stage's NMOS threshold, so the dip cannot
+evaluate anything downstream; the
 80 % restore keeps the old requirement where it is meaningful. The worst dip of each cell, its point and
 the VIH it is held against are in its `.res` (`extra dip`) and in `reports/library.md`. Over all 49 table
 points `shd_tdpl_xor2_x1` dips to 0.874 V (73 % VDD, typical) and 0.810 V (75 %, slow): 0.20 V above
@@ -256,10 +258,11 @@ points where the previous decks were off.
 - Constraint bisections: 8 halvings of 6 ns for the combinational cells (one deck per step, all rails,
   4-11 s a cell); the flip-flop's three searches, 6 halvings of 2 ns around the edge (31 ps), one deck per
   try (the setups and resets together, then the holds), the read-out cycle cut after its evaluate edge:
-  ~130 s a corner, a third of the flip-flop's time.
-- Cost (CPU seconds, typical/slow, this machine): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40,
-  `shd_tdpl_inv_x1` 58/62, `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108,
-  `shd_tdpl_xor2_x1` 139/165, `shd_tdpl_phgen_x1` 219/227, `shd_tdpl_dff_x1` 394/406: 38 CPU minutes for
-  the library (the combinational cells 17, against ~60 before at 280 s a dual cell and corner; the two
-  sequential cells 21: 70-100 transistors, three cycles per flip-flop point). On two cores the
-  characterisation takes ~20 min of CI.
+  ~140 s a corner, 40 % of the flip-flop's time.
+- Cost (CPU seconds, typical/slow, a 2.5 GHz Xeon; eight runs in parallel, which inflates CPU time by
+  10-20 %): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40, `shd_tdpl_inv_x1` 58/62,
+  `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108; three at a lower load:
+  `shd_tdpl_xor2_x1` 125/149, `shd_tdpl_phgen_x1` 183/185, `shd_tdpl_dff_x1` 356/360 (of which the
+  constraint bisections 140). About 34 CPU minutes for the library: the combinational cells 16, against ~60
+  before (280 s a dual cell and corner); the two sequential cells 18 (70-100 transistors, three cycles per
+  flip-flop point). On two cores the characterisation takes ~17 min of CI.

@@ -86,8 +86,9 @@ outputs. From the model (its state registers preset, then clocked): which clock 
 (here every output edge follows a `CK` rising edge), and the cycle: `PRE_N` and `EVAL` rise together and
 fall together (the gates only order them: `PRE_N` rises before `EVAL`, falls after it), `DIS` rises one
 period later, all three fall on the same edge; one TDPL cycle is three `CK` periods. The circuit starts from
-whatever state it powers up in; after one period of warm-up every output edge is measured on the clock edge
-the model names (edge kind and place in the cycle), or the run fails.
+whatever state its operating point gives; from the first clock edge on, every output edge must come on the
+clock edge the model names (edge kind and place in the cycle), or the run fails (a period of warm-up before
+the measured cycle moved the delays by 0.2 % at most, and is not spent).
 - Each output: `CK` rising_edge, `cell_rise`/`rise_transition` and `cell_fall`/`fall_transition`, 7 x 7
   over the `CK` slew and the load on that output. All three lines carry the same load at each table point:
   the outputs wait for one another (`EVAL` rises after `PRE_N` has risen, `PRE_N` falls after `EVAL` and `DIS`
@@ -139,7 +140,8 @@ criterion is therefore (`char::keep_check`, every table point, every cycle): the
 the inverter's **VIH** (its upper unity-gain point, from a DC sweep of its extracted netlist at the same
 corner: 0.677 V typical, 0.612 V slow; VIL 0.531 / 0.480 V), and it is **back above 80 % VDD 0.1 ns before
 the evaluate phase ends** (`DIS` rises, `CLK` falls), where the benches sample it. Above VIH the inverter's
-output stays below the next stage's NMOS threshold, so the dip cannot evaluate anything downstream; the
+output stays below 44 mV (37 mV slow), far under the next stage's NMOS threshold, so the dip cannot
+evaluate anything downstream; the
 80 % restore keeps the old requirement where it is meaningful. The worst dip of each cell, its point and
 the VIH it is held against are in its `.res` (`extra dip`) and in `reports/library.md`. Over all 49 table
 points `shd_tdpl_xor2_x1` dips to 0.874 V (73 % VDD, typical) and 0.810 V (75 %, slow): 0.20 V above
@@ -181,10 +183,11 @@ points where the previous decks were off.
 - Constraint bisections: 8 halvings of 6 ns for the combinational cells (one deck per step, all rails,
   4-11 s a cell); the flip-flop's three searches, 6 halvings of 2 ns around the edge (31 ps), one deck per
   try (the setups and resets together, then the holds), the read-out cycle cut after its evaluate edge:
-  ~130 s a corner, a third of the flip-flop's time.
-- Cost (CPU seconds, typical/slow, this machine): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40,
-  `shd_tdpl_inv_x1` 58/62, `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108,
-  `shd_tdpl_xor2_x1` 139/165, `shd_tdpl_phgen_x1` 219/227, `shd_tdpl_dff_x1` 394/406: 38 CPU minutes for
-  the library (the combinational cells 17, against ~60 before at 280 s a dual cell and corner; the two
-  sequential cells 21: 70-100 transistors, three cycles per flip-flop point). On two cores the
-  characterisation takes ~20 min of CI.
+  ~140 s a corner, 40 % of the flip-flop's time.
+- Cost (CPU seconds, typical/slow, a 2.5 GHz Xeon; eight runs in parallel, which inflates CPU time by
+  10-20 %): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40, `shd_tdpl_inv_x1` 58/62,
+  `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108; three at a lower load:
+  `shd_tdpl_xor2_x1` 125/149, `shd_tdpl_phgen_x1` 183/185, `shd_tdpl_dff_x1` 356/360 (of which the
+  constraint bisections 140). About 34 CPU minutes for the library: the combinational cells 16, against ~60
+  before (280 s a dual cell and corner); the two sequential cells 18 (70-100 transistors, three cycles per
+  flip-flop point). On two cores the characterisation takes ~17 min of CI.

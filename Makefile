@@ -58,10 +58,12 @@ define SIMRULE
 build/sim/$(1)/$(2)_$(3).res: $(B)/$(1)/extract.ok cells/$(1)/$(1).v $(SIMDEPS)
 	@echo "sim  $(1) $(2) $(3)"; tclsh scripts/sim/bench.tcl $(1) $(2) $(3)
 endef
-# case loads for every logic cell; swapped and doubled loads for the
-# dual-rail cells (the TDPL-vs-SABL load-sensitivity comparison)
+# case loads for every logic cell at both corners; swapped and doubled loads
+# for the dual-rail cells at the typical corner (the TDPL-vs-SABL
+# load-sensitivity comparison: the corner scales every cell alike, the slow
+# runs added CI time and no finding)
 SIMRES  := $(foreach c,$(SIMC),$(foreach k,$(CORNERS),build/sim/$(c)/$(k)_case.res)) \
-           $(foreach c,$(DUAL),$(foreach k,$(CORNERS),$(foreach l,swap double,build/sim/$(c)/$(k)_$(l).res)))
+           $(foreach c,$(DUAL),$(foreach l,swap double,build/sim/$(c)/typ_$(l).res))
 $(foreach c,$(SIMC),$(foreach k,$(CORNERS),$(foreach l,case swap double,$(eval $(call SIMRULE,$(c),$(k),$(l))))))
 # the kit's static CMOS cells of the same functions, the baseline of
 # reports/energy.md (the list is sim::baseline in simlib.tcl): netlists read

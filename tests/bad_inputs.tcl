@@ -39,5 +39,9 @@ expect_fail "wrong corner" {unknown corner 'fast'} tclsh [file join $root script
 expect_fail "unknown cell" {cells/shd_nosuch/shd_nosuch\.mag} tclsh [file join $root scripts flow cell.tcl] views shd_nosuch
 # 5. a wrong load set
 expect_fail "wrong load set" {unknown load set 'triple'} tclsh [file join $root scripts sim bench.tcl] shd_tdpl_inv_x1 typ triple
+# 6. a wrong corner name given to the characteriser and the sequential bench
+expect_fail "wrong corner (characteriser)" {unknown corner 'fast'} tclsh [file join $root scripts char char.tcl] shd_inv_x1 fast
+if {[file exists [shd::builddir char fast]]} { puts "FAIL wrong corner (characteriser): build/char/fast was left behind"; incr fails }
+expect_fail "wrong corner (sequential bench)" {unknown corner 'fast'} tclsh [file join $root scripts sim seq.tcl] run fast
 if {$fails} { puts "$fails bad-input check(s) failed"; exit 1 }
 puts "bad inputs: all rejected cleanly"

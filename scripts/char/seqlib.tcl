@@ -218,6 +218,12 @@ proc char::seq_deck {cell corner points dir} {
 # all searches of a step in turn), at kit index 2 slew on every pin and the smallest load
 # on Q/Q_N (the discharge of the smallest load closes the capture window
 # soonest: the most demanding case).  Offsets are 50 % to 50 %.
+# Each search starts from a 0.5 ns bracket (SBRACKET) and halves it four
+# times to 1/32 ns (31 ps); an end of the bracket no halving moved is then
+# tried, and if it is on the wrong side the bracket moves 0.5 ns that way
+# (within -1..+1 ns of the edge, else the cell fails).  The brackets are on
+# the 1/32 ns grid of the former -1..+1 ns search, so a monotone boundary
+# gives the same value, in 4-5 decks instead of 8.
 #   setup (setup_rising, DIS): the latest the value's rail may arrive (the
 #         other rail rising only with the discharge of its driver, W after
 #         DIS), less a guard of SGUARD: at the very boundary the input stage
@@ -239,42 +245,53 @@ proc char::seq_constraints {cell corner dir} {
     set p [dict get $sm pair]
     lassign [index $corner] slews loads
     set s [lindex $slews 2]; set cl [lindex $loads 0]
-    # the cell's own windows (as widened by its tables), at least 2 ns: the
-    # search runs from -1 to +1 ns around the edge
+    # the cell's own windows (as widened by its tables), at least 2 ns: a
+    # search may go from -1 to +1 ns around the edge
     variable W
     windows $corner $cl $s
     set W [expr {max($W, 2.0)}]
     set rails [list $p ${p}_N]
     set res [dict create setup {} hold {} reset {}]
+    variable SBRACKET
     foreach phase {{setup reset} {hold}} {
         set cases {}
         foreach kind $phase { foreach r $rails { lappend cases [list $kind $r] } }
-        set lo {}; set hi {}
-        foreach cs $cases { dict set lo $cs -1.0; dict set hi $cs 1.0 }
-        # setup/reset pass early (lo end), hold passes late (hi end)
-        set g [seq_try $cell $corner $sm $dir/[lindex $phase 0]_ends $cases [concat [dict values $lo] [dict values $hi]] $s $cl $res]
-        set n [llength $cases]
-        set i 0
+        # per case: bracket lo..hi, and whether each end was seen to be on
+        # its side (setup/reset pass at lo, hold at hi)
+        set st {}
         foreach cs $cases {
-            lassign $cs kind r
-            set early [lindex $g $i]; set late [lindex $g [expr {$i+$n}]]
-            set want [expr {$kind eq "hold" ? {0 1} : {1 0}}]
-            if {[list $early $late] ne $want} {
-                shd::die "$cell $corner: $kind of $r: the capture is [expr {$early ? "right" : "wrong"}] at -1 ns and [expr {$late ? "right" : "wrong"}] at +1 ns from the edge (expected a boundary in between; see $dir)"
-            }
-            incr i
+            lassign [dict get $SBRACKET [lindex $cs 0]] a z
+            dict set st $cs [dict create lo $a hi $z lok 0 hok 0]
         }
-        # 6 halvings of 2 ns: 31 ps
-        for {set it 0} {$it < 6} {incr it} {
-            set mids [lmap cs $cases {expr {([dict get $lo $cs]+[dict get $hi $cs])/2.0}}]
-            set g [seq_try $cell $corner $sm $dir/[lindex $phase 0]_$it $cases $mids $s $cl $res]
-            set i 0
+        for {set it 0} {1} {incr it} {
+            # next offset of each open case: halve the bracket down to
+            # 1/32 ns (31 ps), then try an end no halving has confirmed
+            set todo {}; set offs {}
             foreach cs $cases {
-                # lo stays on the passing side for setup/reset, on the failing side for hold
-                if {[lindex $g $i] == ([lindex $cs 0] ne "hold")} { dict set lo $cs [lindex $mids $i] } else { dict set hi $cs [lindex $mids $i] }
-                incr i
+                dict with st $cs {}
+                if {$hi - $lo > 1/32.0 + 1e-9} { set x [expr {($lo+$hi)/2.0}] } elseif {!$lok} { set x $lo } elseif {!$hok} { set x $hi } else continue
+                lappend todo $cs; lappend offs $x
+            }
+            if {![llength $todo]} break
+            set g [seq_try $cell $corner $sm $dir/[lindex $phase 0]_$it $todo $offs $s $cl $res]
+            foreach cs $todo x $offs ok $g {
+                dict with st $cs {}
+                set good [expr {$ok == ([lindex $cs 0] ne "hold")}]   ;# on the lo side
+                if {$x == $lo && $x != $hi && $hi - $lo <= 1/32.0 + 1e-9} {
+                    # lo end: on its side, or the boundary lies below the bracket
+                    if {$good} { set lok 1 } else { set hi $lo; set hok 1; set lo [expr {$lo - 0.5}]; set lok 0 }
+                } elseif {$x == $hi && $hi - $lo <= 1/32.0 + 1e-9} {
+                    if {!$good} { set hok 1 } else { set lo $hi; set lok 1; set hi [expr {$hi + 0.5}]; set hok 0 }
+                } elseif {$good} { set lo $x; set lok 1 } else { set hi $x; set hok 1 }
+                if {$lo < -1.0 || $hi > 1.0} {
+                    lassign $cs kind r
+                    shd::die "$cell $corner: $kind of $r: no boundary between -1 and +1 ns from the edge (the capture is [expr {$ok ? "right" : "wrong"}] at [format %.4f $x] ns; see $dir)"
+                }
+                dict set st $cs [dict create lo $lo hi $hi lok $lok hok $hok]
             }
         }
+        set lo {}; set hi {}
+        foreach cs $cases { dict set lo $cs [dict get $st $cs lo]; dict set hi $cs [dict get $st $cs hi] }
         foreach cs $cases {
             lassign $cs kind r
             switch -- $kind {

@@ -38,6 +38,29 @@ proc run_drc {gds top dir log} {
 # the taps and whose rails run through the cell.
 proc ctx_extra {c} { expr {[regexp {^shd_(tap|fill)} $c] ? "shd_inv_x1" : ""} }
 
+# Magic writes the parasitic capacitors in hash-table order, which differs
+# from run to run (C0 Y A in one, C0 A Y in the next); ngspice's results then
+# differ in the fourth digit and the regenerated Liberty would not equal the
+# committed one.  Put each capacitor's nodes in order, sort the lines and
+# number them again: the same layout always gives the same netlist.
+proc canon_caps {f} {
+    set caps {}; set out {}
+    foreach line [split [shd::slurp $f] \n] {
+        if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a z v]} {
+            lappend caps [list {*}[lsort [list $a $z]] $v]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set i 0
+            # by first node, then second (lsort is stable)
+            foreach cp [lsort -index 0 [lsort -index 1 [lsort -index 2 $caps]]] { lappend out "C$i [join $cp { }]"; incr i }
+            set caps {}
+        }
+        lappend out $line
+    }
+    shd::spit $f [join $out \n]
+}
+
 switch -- $step {
     draw {
         set out [file join $b draw]
@@ -62,6 +85,7 @@ switch -- $step {
     extract {
         shd::magic [file join $b extract.log] [file join $M magic extract.tcl] \
             [list GDS [file join $b ctx_$c.gds] TOP ctx_$c OUT [file join $b ext]]
+        canon_caps [file join $b ext ctx_$c.pex.spice]
     }
     drc {
         set res "context [join [concat tap $c [ctx_extra $c] tap] { + }]\n[run_drc [file join $b ctx_$c.gds] ctx_$c [file join $b drc] [file join $b drc.log]]\n"

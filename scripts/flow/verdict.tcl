@@ -28,10 +28,9 @@ foreach c $argv {
     if {[sim::family $c] in {tdpl sabl static}} {
         # case loads for every logic cell; the dual-rail cells also ran with
         # swapped and doubled loads, where the model must match just the same
-        set sets [expr {"Y_N" in [shd::cdlpins $c] ? {case swap double} : {case}}]
-        foreach corner {typ slow} {
-            foreach l $sets { simverdict $c $corner $l }
-        }
+        foreach corner {typ slow} { simverdict $c $corner case }
+        # swapped and doubled loads: typical corner (Makefile SIMRES)
+        if {"Y_N" in [shd::cdlpins $c]} { foreach l {swap double} { simverdict $c typ $l } }
     }
 }
 # the kit's cells of the energy report's baseline: their benches compare the

@@ -139,14 +139,14 @@ foreach {src fig val} [list \
     ] { append t "| $src | $fig | $val |\n" }
 append t "\n"
 
-append t "## Load sensitivity: case, swap, double\n\n"
+append t "## Load sensitivity: case, swap, double (typical corner)\n\n"
 append t "*swap* = the two rails' loads exchanged; *double* = every load doubled.\n\n"
 append t "| cell | corner | loads | mean fJ | Emin fJ | Emax fJ | dE fJ | NED % | NSD % | delay ps |\n"
 append t "|---|---|---|---|---|---|---|---|---|---|\n"
 foreach c $cells {
     if {[sim::family $c] ni {tdpl sabl}} continue
-    if {[res::sim $c typ swap] eq "" && [res::sim $c slow swap] eq ""} continue   ;# sequential cells: case only
-    foreach corner {typ slow} {
+    if {[res::sim $c typ swap] eq ""} continue   ;# sequential cells: case only
+    foreach corner {typ} {
         foreach l {case swap double} {
             set r [res::sim $c $corner $l]
             if {$r eq ""} continue

@@ -8,24 +8,22 @@ own PDN (Metal4/Metal5 ring outside the core feeding the Metal1 rails; no straps
 which use Metal2-Metal4 inside), placement, global and detailed routing (Metal2-Metal5),
 shd_fill_* fillers. Nothing else is inserted.
 
-**Not routed:** build/block/route.log: the router cannot reach shd_tdpl_dff_x1 pin D (instance u11_tdpl_dff_x1) has no access point; shd_tdpl_xor2_x1 pin EVAL (instance u8_tdpl_xor2_x1) has no access point (cell layout: cells/<cell>/<cell>.tcl)
-
 | figure | value |
 |---|---|
-| die | - x - um |
-| core | - x - um |
-| logic cell area | - um2 |
-| tap cell area | - um2 |
-| utilisation (logic + taps / core) | - % |
-| signal wirelength (detailed routes) | - um |
-| routing DRC violations (TritonRoute) | - |
-| instances per master |  |
-| library cells not in the block | - (not routed) |
-| kit DRC (run_drc.py --no_density, main and extra rules, merged GDS) | not run |
-| kit KLayout LVS (deep, write_cdl + cell CDLs) | not run |
-| OpenSTA warnings about our cells | - |
-| worst setup slack typ / slow (OpenSTA, extracted RC) | - / - ns |
-| worst hold slack typ / slow | - / - ns |
+| die | 65.76 x 64.26 um |
+| core | 45.6 x 41.58 um |
+| logic cell area | 524.36 um2 |
+| tap cell area | 190.51 um2 |
+| utilisation (logic + taps / core) | 37.7 % |
+| signal wirelength (detailed routes) | 729.6 um |
+| routing DRC violations (TritonRoute) | 0 |
+| instances per master | shd_fill_1 21, shd_fill_2 17, shd_fill_4 21, shd_fill_8 64, shd_inv_x1 7, shd_inv_x2 7, shd_sabl_and2_x1 1, shd_sabl_inv_x1 1, shd_sabl_xor2_x1 1, shd_tap 35, shd_tdpl_and2_x1 1, shd_tdpl_dff_x1 1, shd_tdpl_inv_x1 1, shd_tdpl_phgen_x1 1, shd_tdpl_xor2_x1 1 |
+| library cells not in the block | none |
+| kit DRC (run_drc.py --no_density, main and extra rules, merged GDS) | clean, 0 errors |
+| kit KLayout LVS (deep, write_cdl + cell CDLs) | klayout PASS status=PASS errors=0 outcome=Comparison mode: PASS (netlists match). |
+| OpenSTA warnings about our cells | 0 |
+| worst setup slack typ / slow (OpenSTA, extracted RC) | 1.8917 / 1.2578 ns |
+| worst hold slack typ / slow | 0.1276 / 0.1948 ns |
 
 Clocks (generated SDC): pre_n, eval, dis with the benches' 9 ns phase times, defined on the phase
 generator's outputs (its own clock ck at 3 ns), clk for SABL. Slack comes from the Liberty files as
@@ -36,5 +34,20 @@ they stand: a cell they lack is a black box to OpenSTA (counted as a warning abo
 | step | s |
 |---|---|
 | netlist | 0.036 |
-| route | 25.858 |
-| characterisation (30 cell-corners, summed) | 3107.5 |
+| route | 0.484 |
+| or_read | 0.03 |
+| or_floorplan | 0.003 |
+| or_tapcell | 0.001 |
+| or_pdn | 0.004 |
+| or_place | 0.015 |
+| or_global_route | 0.082 |
+| or_detailed_route | 106.395 |
+| or_fill | 0.003 |
+| or_write | 0.007 |
+| or_timing | 0.022 |
+| or_total | 106.568 |
+| sta | 0.105 |
+| gds | 0.199 |
+| lvs | 6.133 |
+| drc | 29.259 |
+| characterisation (30 cell-corners, summed) | 942.3 |

@@ -67,7 +67,7 @@ transition, TDPL beside SABL per function, one energy scale, as the paper's case
 | ../shared/refs/000_645f386d868a7b87.txt (TDPL flip-flop paper) | case study, NED and NSD of SABL over TDPL | more than 10x |
 | ../shared/refs/001_8546137bf9043baf.txt (Razafindraibe et al., dual-rail analysis) | SABL AND2/XOR2 load imbalance still robust (Ri = 2, 130 nm) | C1/C2 > 0.7 (our case loads: 0.27) |
 
-## Load sensitivity: case, swap, double
+## Load sensitivity: case, swap, double (typical corner)
 
 *swap* = the two rails' loads exchanged; *double* = every load doubled.
 
@@ -76,39 +76,21 @@ transition, TDPL beside SABL per function, one energy scale, as the paper's case
 | shd_sabl_and2_x1 | typ | case | 18.208 | 13.706 | 19.918 | 6.212 | 31.19 | 12.56 | 189 |
 | shd_sabl_and2_x1 | typ | swap | 15.264 | 13.596 | 19.516 | 5.920 | 30.33 | 14.80 | 159 |
 | shd_sabl_and2_x1 | typ | double | 25.032 | 15.920 | 28.358 | 12.438 | 43.86 | 18.84 | 263 |
-| shd_sabl_and2_x1 | slow | case | 14.586 | 11.007 | 15.934 | 4.928 | 30.93 | 13.01 | 314 |
-| shd_sabl_and2_x1 | slow | swap | 12.233 | 10.914 | 15.664 | 4.749 | 30.32 | 15.61 | 266 |
-| shd_sabl_and2_x1 | slow | double | 20.046 | 12.773 | 22.681 | 9.907 | 43.68 | 19.27 | 434 |
 | shd_sabl_inv_x1 | typ | case | 15.967 | 13.009 | 18.926 | 5.917 | 31.26 | 16.72 | 142 |
 | shd_sabl_inv_x1 | typ | swap | 15.971 | 12.994 | 18.949 | 5.955 | 31.43 | 16.70 | 160 |
 | shd_sabl_inv_x1 | typ | double | 21.294 | 15.283 | 27.308 | 12.025 | 44.03 | 25.86 | 181 |
-| shd_sabl_inv_x1 | slow | case | 12.889 | 10.530 | 15.249 | 4.720 | 30.95 | 17.37 | 238 |
-| shd_sabl_inv_x1 | slow | swap | 12.891 | 10.517 | 15.267 | 4.750 | 31.11 | 17.34 | 266 |
-| shd_sabl_inv_x1 | slow | double | 17.135 | 12.336 | 21.937 | 9.602 | 43.77 | 26.41 | 302 |
 | shd_sabl_xor2_x1 | typ | case | 18.735 | 15.725 | 21.716 | 5.991 | 27.59 | 14.29 | 216 |
 | shd_sabl_xor2_x1 | typ | swap | 18.774 | 15.887 | 21.825 | 5.938 | 27.21 | 13.71 | 208 |
 | shd_sabl_xor2_x1 | typ | double | 23.789 | 17.936 | 29.662 | 11.726 | 39.53 | 23.01 | 279 |
-| shd_sabl_xor2_x1 | slow | case | 14.952 | 12.527 | 17.351 | 4.824 | 27.80 | 14.89 | 358 |
-| shd_sabl_xor2_x1 | slow | swap | 14.973 | 12.661 | 17.405 | 4.744 | 27.26 | 14.34 | 344 |
-| shd_sabl_xor2_x1 | slow | double | 19.020 | 14.295 | 23.749 | 9.454 | 39.81 | 23.60 | 465 |
 | shd_tdpl_and2_x1 | typ | case | 30.378 | 30.204 | 30.737 | 0.533 | 1.73 | 0.67 | 180 |
 | shd_tdpl_and2_x1 | typ | swap | 30.300 | 30.135 | 30.619 | 0.484 | 1.58 | 0.59 | 157 |
 | shd_tdpl_and2_x1 | typ | double | 40.596 | 40.414 | 41.021 | 0.607 | 1.48 | 0.59 | 194 |
-| shd_tdpl_and2_x1 | slow | case | 24.594 | 24.454 | 24.886 | 0.432 | 1.74 | 0.68 | 301 |
-| shd_tdpl_and2_x1 | slow | swap | 24.544 | 24.416 | 24.809 | 0.393 | 1.59 | 0.61 | 264 |
-| shd_tdpl_and2_x1 | slow | double | 32.807 | 32.657 | 33.155 | 0.498 | 1.50 | 0.60 | 327 |
 | shd_tdpl_inv_x1 | typ | case | 28.202 | 28.164 | 28.239 | 0.075 | 0.26 | 0.13 | 130 |
 | shd_tdpl_inv_x1 | typ | swap | 28.203 | 28.190 | 28.216 | 0.026 | 0.09 | 0.04 | 145 |
 | shd_tdpl_inv_x1 | typ | double | 38.430 | 38.390 | 38.469 | 0.079 | 0.21 | 0.10 | 99 |
-| shd_tdpl_inv_x1 | slow | case | 23.013 | 22.983 | 23.043 | 0.060 | 0.26 | 0.13 | 218 |
-| shd_tdpl_inv_x1 | slow | swap | 23.014 | 23.001 | 23.027 | 0.025 | 0.11 | 0.05 | 243 |
-| shd_tdpl_inv_x1 | slow | double | 31.233 | 31.201 | 31.265 | 0.064 | 0.20 | 0.10 | 168 |
 | shd_tdpl_xor2_x1 | typ | case | 35.025 | 34.922 | 35.118 | 0.196 | 0.56 | 0.16 | 223 |
 | shd_tdpl_xor2_x1 | typ | swap | 34.986 | 34.822 | 35.142 | 0.320 | 0.91 | 0.29 | 216 |
 | shd_tdpl_xor2_x1 | typ | double | 45.186 | 45.075 | 45.309 | 0.234 | 0.52 | 0.15 | 198 |
-| shd_tdpl_xor2_x1 | slow | case | 28.218 | 28.134 | 28.294 | 0.160 | 0.57 | 0.17 | 376 |
-| shd_tdpl_xor2_x1 | slow | swap | 28.197 | 28.071 | 28.304 | 0.233 | 0.82 | 0.28 | 365 |
-| shd_tdpl_xor2_x1 | slow | double | 36.380 | 36.289 | 36.481 | 0.192 | 0.53 | 0.17 | 334 |
 
 What the numbers show (typ):
 
@@ -142,11 +124,11 @@ Transition prev>next, values with the first input most significant.
 - shd_tdpl_and2_x1 typ: 0>0: 30.251, 0>1: 30.280, 1>0: 30.224, 0>2: 30.737, 2>0: 30.229, 0>3: 30.324, 3>1: 30.233, 1>1: 30.253, 1>2: 30.726, 2>1: 30.258, 1>3: 30.297, 3>2: 30.718, 2>2: 30.734, 2>3: 30.302, 3>3: 30.277, 3>0: 30.204
 - shd_tdpl_and2_x1 slow: 0>0: 24.479, 0>1: 24.504, 1>0: 24.464, 0>2: 24.886, 2>0: 24.469, 0>3: 24.551, 3>1: 24.478, 1>1: 24.488, 1>2: 24.879, 2>1: 24.494, 1>3: 24.536, 3>2: 24.876, 2>2: 24.885, 2>3: 24.541, 3>3: 24.526, 3>0: 24.454
 - shd_tdpl_dff_x1 typ: 0>0: 159.224, 0>1: 178.764, 1>1: 162.725, 1>0: 177.214
-- shd_tdpl_dff_x1 slow: 0>0: 127.402, 0>1: 141.317, 1>1: 129.225, 1>0: 143.789
+- shd_tdpl_dff_x1 slow: 0>0: 127.425, 0>1: 141.316, 1>1: 129.225, 1>0: 143.789
 - shd_tdpl_inv_x1 typ: 0>0: 28.164, 0>1: 28.236, 1>1: 28.239, 1>0: 28.167
 - shd_tdpl_inv_x1 slow: 0>0: 22.983, 0>1: 23.041, 1>1: 23.043, 1>0: 22.985
 - shd_tdpl_phgen_x1 typ: 0>0: 967.509, 0>1: 967.915, 1>1: 967.030, 1>0: 966.580
-- shd_tdpl_phgen_x1 slow: 0>0: 775.285, 0>1: 776.162, 1>1: 774.845, 1>0: 773.928
+- shd_tdpl_phgen_x1 slow: 0>0: 775.285, 0>1: 776.161, 1>1: 774.845, 1>0: 773.928
 - shd_tdpl_xor2_x1 typ: 0>0: 35.094, 0>1: 35.003, 1>0: 35.118, 0>2: 35.008, 2>0: 35.091, 0>3: 34.950, 3>1: 35.026, 1>1: 34.969, 1>2: 35.034, 2>1: 35.057, 1>3: 34.922, 3>2: 35.027, 2>2: 35.003, 2>3: 35.007, 3>3: 34.979, 3>0: 35.113
 - shd_tdpl_xor2_x1 slow: 0>0: 28.280, 0>1: 28.199, 1>0: 28.293, 0>2: 28.217, 2>0: 28.281, 0>3: 28.150, 3>1: 28.211, 1>1: 28.180, 1>2: 28.231, 2>1: 28.229, 1>3: 28.134, 3>2: 28.231, 2>2: 28.218, 2>3: 28.182, 3>3: 28.166, 3>0: 28.294
 - sg13g2_inv_1 typ: 0>0: 0.000, 0>1: -0.999, 1>1: -0.001, 1>0: 12.453

@@ -26,7 +26,7 @@ discharged) -- a dual-rail cell spends it every cycle, whatever the data.
 | shd_tdpl_and2_x1 | 25.40 | 0.4312 | 17.78 | sg13g2_and2_1 | 9.072 | 0.1698 | 12.27 |
 | shd_tdpl_dff_x1 | 112.49 | 0.4597 | 178.17 | sg13g2_dfrbp_1 | 52.6176 | 0.2870 | 93.81 |
 | shd_tdpl_inv_x1 | 19.96 | 0.4110 | 16.04 | sg13g2_inv_1 | 5.4432 | 0.1519 | 3.37 |
-| shd_tdpl_phgen_x1 | 143.34 | 1.1668 | 464.96 | - | - | - | - |
+| shd_tdpl_phgen_x1 | 143.34 | 1.1677 | 464.67 | - | - | - | - |
 | shd_tdpl_xor2_x1 | 34.47 | 0.5680 | 22.53 | sg13g2_xor2_1 | 14.5152 | 0.2003 | 9.82 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
@@ -46,7 +46,7 @@ discharged) -- a dual-rail cell spends it every cycle, whatever the data.
 | shd_tdpl_and2_x1 | 25.40 | 0.6977 | 15.02 | sg13g2_and2_1 | 9.072 | 0.2478 | 9.77 |
 | shd_tdpl_dff_x1 | 112.49 | 0.7413 | 144.02 | sg13g2_dfrbp_1 | 52.6176 | 0.4323 | 74.99 |
 | shd_tdpl_inv_x1 | 19.96 | 0.6621 | 13.42 | sg13g2_inv_1 | 5.4432 | 0.2049 | 2.79 |
-| shd_tdpl_phgen_x1 | 143.34 | 1.8666 | 370.92 | - | - | - | - |
+| shd_tdpl_phgen_x1 | 143.34 | 1.8641 | 370.41 | - | - | - | - |
 | shd_tdpl_xor2_x1 | 34.47 | 0.9341 | 19.03 | sg13g2_xor2_1 | 14.5152 | 0.2971 | 8.01 |
 
 ## The rail that stays high
@@ -68,15 +68,15 @@ point and cycle of each cell:
 | shd_tdpl_and2_x1 | slow | 0.985 | 91 | 0.612 | 0.373 | 0.6408 / 0.001 | Y (Y_N) | 1.079 |
 | shd_tdpl_dff_x1 | typ | 1.109 | 92 | 0.677 | 0.432 | 0.6408 / 0.001 | Q (Q_N) | 1.199 |
 | shd_tdpl_dff_x1 | slow | 0.999 | 92 | 0.612 | 0.387 | 1.263 / 0.001 | Q (Q_N) | 1.075 |
-| shd_tdpl_inv_x1 | typ | 1.028 | 86 | 0.677 | 0.351 | 0.174 / 0.001 | Y_N (Y) | 1.192 |
+| shd_tdpl_inv_x1 | typ | 1.029 | 86 | 0.677 | 0.351 | 0.174 / 0.001 | Y_N (Y) | 1.192 |
 | shd_tdpl_inv_x1 | slow | 0.929 | 86 | 0.612 | 0.317 | 0.3294 / 0.001 | Y_N (Y) | 1.079 |
 | shd_tdpl_xor2_x1 | typ | 0.874 | 73 | 0.677 | 0.197 | 0.174 / 0.001 | Y (Y_N) | 1.199 |
-| shd_tdpl_xor2_x1 | slow | 0.810 | 75 | 0.612 | 0.199 | 1.263 / 0.001 | Y (Y_N) | 1.078 |
+| shd_tdpl_xor2_x1 | slow | 0.810 | 75 | 0.612 | 0.199 | 1.263 / 0.001 | Y (Y_N) | 1.079 |
 
-## How the Liberty files model the phases (draft for the README)
+## How the Liberty files model the phases
 
-The characteriser (shdchar: `scripts/char/char.tcl`, `charlib.tcl`, `libgen.tcl`) simulates every
-table point of every arc of a cell in ngspice on the extracted netlist (`build/cells/<c>/ext/ctx_<c>.pex.spice`),
+The characteriser (shdchar: `scripts/char/char.tcl`, `charlib.tcl`, `libgen.tcl`) simulates the
+table points of every arc of a cell (all 49 or a subset, see *Table points* below) in ngspice on the extracted netlist (`build/cells/<c>/ext/ctx_<c>.pex.spice`),
 on the kit's own 7 x 7 index points (input transition x output load), one deck per table point, ideal ramps
 (20-80 % transition = kit's convention, delays 50-50 %), the supply charge read from a charge meter (see
 *Time steps* below). The Liberty header names the characteriser; numbers are printed with 4 significant
@@ -259,10 +259,26 @@ points where the previous decks were off.
   4-11 s a cell); the flip-flop's three searches, 6 halvings of 2 ns around the edge (31 ps), one deck per
   try (the setups and resets together, then the holds), the read-out cycle cut after its evaluate edge:
   ~140 s a corner, 40 % of the flip-flop's time.
-- Cost (CPU seconds, typical/slow, a 2.5 GHz Xeon; eight runs in parallel, which inflates CPU time by
-  10-20 %): static inverters 9-11 each; `shd_sabl_inv_x1` 37/40, `shd_tdpl_inv_x1` 58/62,
-  `shd_sabl_and2_x1` 62/69, `shd_sabl_xor2_x1` 88/95, `shd_tdpl_and2_x1` 95/108; three at a lower load:
-  `shd_tdpl_xor2_x1` 125/149, `shd_tdpl_phgen_x1` 183/185, `shd_tdpl_dff_x1` 356/360 (of which the
-  constraint bisections 140). About 34 CPU minutes for the library: the combinational cells 16, against ~60
-  before (280 s a dual cell and corner); the two sequential cells 18 (70-100 transistors, three cycles per
-  flip-flop point). On two cores the characterisation takes ~17 min of CI.
+- Cost (CPU seconds, typical/slow, eight runs in parallel on 8 cores): static inverters 9-11 each;
+  `shd_sabl_inv_x1` 18/19, `shd_tdpl_inv_x1` 28/29, `shd_sabl_and2_x1` 31/28, `shd_sabl_xor2_x1` 39/42,
+  `shd_tdpl_and2_x1` 50/50, `shd_tdpl_xor2_x1` 63/76, `shd_tdpl_phgen_x1` 46/44, `shd_tdpl_dff_x1` 174/168.
+  About 17 CPU minutes for the library, against 42 with all 49 points and the former -1..+1 ns constraint
+  bisections (the flip-flop's searches now start from a 0.5 ns bracket, `char::SBRACKET`).
+
+### Table points
+
+Not every point of the kit's 7x7 grid is simulated (`char::simpoints`); the rest of each table
+(delay, transition, energy) is filled by `char::fill`: a monotone cubic (Fritsch-Carlson) along the
+slews at each simulated load, then along the loads. Simulated per kind of cell:
+
+| kind | points | which |
+|---|---|---|
+| static inverters | 49 | all (0.2 s a point; their bend is the sharpest) |
+| dual-rail gates, flip-flop | 22 | load 0 at every slew; loads 1, 3, 5, 6 at slews placed around the bend |
+| phase generator | 9 | loads 0, 3, 6 x slews 0, 3, 6 (CK slew reaches the outputs only through its input stage) |
+
+Error of the interpolation alone, measured with `scripts/char/fit_error.tcl` against a run with all
+49 points simulated (`SHD_CHAR_ALLPOINTS=1`), every arc of every cell at both corners:
+delay at most 1.9 % (mean 0.23 %), transition at most 3.3 % (mean 0.30 %), energy at most
+0.75 fJ (the flip-flop's DIS arcs; mean 0.04 fJ). The Liberty header lists the simulated points of each
+cell, and `tests/arc_check.tcl` re-simulates a point that was interpolated along both axes.

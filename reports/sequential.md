@@ -50,11 +50,11 @@ NED = (Emax-Emin)/Emax, NSD = sigma/mean, dE = Emax-Emin.
 | corner | cell | 0>0 | 0>1 | 1>1 | 1>0 | mean | dE | NED % | NSD % |
 |---|---|---|---|---|---|---|---|---|---|
 | typ | shd_tdpl_dff_x1 | 159.22 | 178.76 | 162.72 | 177.21 | 169.48 | 19.540 | 10.93 | 5.08 |
-| typ | sg13g2_dfrbp_1 | 19.65 | 53.03 | 22.23 | 47.71 | 35.66 | 33.372 | 62.93 | 41.68 |
+| typ | sg13g2_dfrbp_1 | 19.65 | 53.03 | 22.23 | 47.71 | 35.66 | 33.376 | 62.94 | 41.68 |
 | typ | shd_tdpl_phgen_x1 | 967.51 | 967.91 | 967.03 | 966.58 | 967.26 | 1.335 | 0.14 | 0.05 |
-| slow | shd_tdpl_dff_x1 | 127.40 | 141.32 | 129.23 | 143.79 | 135.43 | 16.387 | 11.40 | 5.32 |
-| slow | sg13g2_dfrbp_1 | 15.64 | 42.19 | 17.67 | 37.86 | 28.34 | 26.543 | 62.92 | 41.65 |
-| slow | shd_tdpl_phgen_x1 | 775.28 | 776.16 | 774.85 | 773.93 | 775.06 | 2.234 | 0.29 | 0.10 |
+| slow | shd_tdpl_dff_x1 | 127.43 | 141.32 | 129.23 | 143.79 | 135.44 | 16.364 | 11.38 | 5.31 |
+| slow | sg13g2_dfrbp_1 | 15.64 | 42.19 | 17.67 | 37.86 | 28.34 | 26.547 | 62.93 | 41.66 |
+| slow | shd_tdpl_phgen_x1 | 775.28 | 776.16 | 774.85 | 773.93 | 775.05 | 2.233 | 0.29 | 0.10 |
 
 The generator's energy is per TDPL cycle including its phase-line loads; it is shared by every gate
 and register on those lines.
@@ -64,5 +64,5 @@ and register on those lines.
 | fault | copy | KLayout LVS | netgen LVS | simulation vs model | rails low after discharge | caught |
 |---|---|---|---|---|---|---|
 | flip-flop output rails crossed (Q and Q_N labels exchanged) | shd_tdpl_dff_x1_fr | FAIL | FAIL | FAIL (12 samples) | pass | yes |
-| flip-flop: discharge device of Q removed (output inverter) | shd_tdpl_dff_x1_fd | FAIL | FAIL | FAIL (1 samples) | pass | yes |
+| flip-flop: discharge device of Q removed (output inverter) | shd_tdpl_dff_x1_fd | FAIL | FAIL | FAIL (2 samples) | FAIL (2 samples) | yes |
 | TDPL inverter: discharge device of Y removed | shd_tdpl_inv_x1_fd | FAIL | FAIL | FAIL (4 samples) | FAIL (4 samples) | yes |

@@ -34,7 +34,7 @@ $(B)/%/views.ok: cells/$$*/$$*.mag scripts/magic/views.tcl
 	@$(TCL) views $* && touch $@
 $(B)/%/ctx.ok: $(B)/%/views.ok $(B)/shd_tap/views.ok $(B)/shd_inv_x1/views.ok scripts/klayout/assemble.py
 	@$(TCL) ctx $* && touch $@
-$(B)/%/extract.ok: $(B)/%/ctx.ok scripts/magic/extract.tcl
+$(B)/%/extract.ok: $(B)/%/ctx.ok scripts/magic/extract.tcl scripts/flow/cell.tcl
 	@$(TCL) extract $* && touch $@
 $(B)/%/drc.txt: $(B)/%/ctx.ok
 	@$(TCL) drc $*

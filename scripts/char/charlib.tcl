@@ -167,10 +167,13 @@ proc char::index {corner} {
 #   the sharpest: 11 % off with the 22 points).
 # SHD_CHAR_ALLPOINTS set in the environment simulates all 49 points of every
 # cell (the reference fit_error.tcl measures against).
+proc char::allpoints {} {
+    set all {0 1 2 3 4 5 6}
+    return [dict create 0 $all 1 $all 2 $all 3 $all 4 $all 5 $all 6 $all]
+}
 proc char::simpoints {kind} {
     global env
-    set all {0 1 2 3 4 5 6}
-    if {$kind eq "static" || [info exists env(SHD_CHAR_ALLPOINTS)]} { return [dict create 0 $all 1 $all 2 $all 3 $all 4 $all 5 $all 6 $all] }
+    if {$kind eq "static" || [info exists env(SHD_CHAR_ALLPOINTS)]} { return [allpoints] }
     if {$kind eq "phgen"} { return {0 {0 3 6} 3 {0 3 6} 6 {0 3 6}} }
     return {0 {0 1 2 3 4 5 6} 1 {0 2 4 5 6} 3 {0 3 5 6} 5 {0 3 6} 6 {0 3 6}}
 }
@@ -184,7 +187,7 @@ proc char::ptstext {pts} {
     return [join [lmap k [lsort -integer [dict keys $pts]] {format "load %d slew %s" $k [join [dict get $pts $k] ,]}] "; "]
 }
 proc char::ptsparse {txt} {
-    if {$txt eq "all 49 points"} { set all {0 1 2 3 4 5 6}; return [dict create 0 $all 1 $all 2 $all 3 $all 4 $all 5 $all 6 $all] }
+    if {$txt eq "all 49 points"} { return [allpoints] }
     set pts {}
     foreach {- k si} [regexp -all -inline {load (\d+) slew ([\d,]+)} $txt] { dict set pts $k [split $si ,] }
     return $pts

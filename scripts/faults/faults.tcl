@@ -115,13 +115,14 @@ proc flt::summary {} {
             if {[string match "*10% of VDD*" $x]} { incr nr } elseif {[regexp {\(model\)|model says} $x]} { incr nm } else { incr no }
         }
         set kl [dict get $l klayout]; set ng [dict get $l netgen]
-        set m [expr {$nm ? "FAIL ($nm samples)" : ($no ? "FAIL ($no: [lindex [lsearch -all -inline -not -glob $fl *10%*] 0])" : "pass")}]
+        set other [lindex [lsearch -all -inline -not -glob $fl *10%*] 0]   ;# first failure neither model nor rails
+        set m [expr {$nm ? "FAIL ($nm samples)" : ($no ? "FAIL ($no: $other)" : "pass")}]
         set r [expr {$nr ? "FAIL ($nr samples)" : "pass"}]
         # a bench that could not run (no phase edges, no samples) proves
         # nothing about the fault: only LVS, the model comparison and the
         # rails-low check count as catching it
         set caught [expr {$kl ne "PASS" || $ng ne "PASS" || $nm || $nr}]
-        if {$no} { incr bad; puts "FAIL $copy: the bench did not run cleanly: [lindex [lsearch -all -inline -not -glob $fl *10%*] 0]" }
+        if {$no} { incr bad; puts "FAIL $copy: the bench did not run cleanly: $other" }
         if {!$caught} { incr bad }
         lappend out [dict create fault $f copy $copy what $what klayout $kl netgen $ng model $m rails $r caught $caught]
     }

@@ -146,13 +146,11 @@ append t "|---|---|---|---|---|---|---|---|---|---|\n"
 foreach c $cells {
     if {[sim::family $c] ni {tdpl sabl}} continue
     if {[res::sim $c typ swap] eq ""} continue   ;# sequential cells: case only
-    foreach corner {typ} {
-        foreach l {case swap double} {
-            set r [res::sim $c $corner $l]
-            if {$r eq ""} continue
-            append t "| $c | $corner | $l | [f [dict get $r emean]] | [f [dict get $r emin]] | [f [dict get $r emax]] |"
-            append t " [f [dict get $r de]] | [pct [dict get $r ned]] | [pct [dict get $r nsd]] | [f [dict get $r delay] 0] |\n"
-        }
+    foreach l {case swap double} {
+        set r [res::sim $c typ $l]
+        if {$r eq ""} continue
+        append t "| $c | typ | $l | [f [dict get $r emean]] | [f [dict get $r emin]] | [f [dict get $r emax]] |"
+        append t " [f [dict get $r de]] | [pct [dict get $r ned]] | [pct [dict get $r nsd]] | [f [dict get $r delay] 0] |\n"
     }
 }
 # --- what the numbers show (typ corner; each statement computed) ---
